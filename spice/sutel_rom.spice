@@ -1,0 +1,193 @@
+* SUTEL bubble-tolerant ROM
+* Line L fires for t(L) . /t(L+1) . /t(L+2) . (t(L-1) + t(L-2)), with t below 1 held at one and
+* t above 15 held at zero. Gates on those constants are tied to VDD so every line cell is the same.
+
+* one select line
+.subckt sutel_rom_line VDD VSS PRE EVAL X WL TL TBU1 TBU2 TD1 TD2 XU XD
+
+* precharge and full keeper
+* The keeper also holds X low after EVAL ends, because the word line must stay up until CLK falls.
+XMP X PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMKP X WL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKN X WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* word-line inverter
+* strong NMOS puts the trip near 0.7 V, below any charge-sharing droop on X
+XMWN WL X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP WL X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gating stack
+* T devices are strong and TB devices weak, so a comparator left at its mid level reads as one
+XMT X TL N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU1 N1 TBU1 N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU2 N2 TBU2 N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* parallel pair
+XMD1 N3 TD1 N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 N3 TD2 N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* interlocks
+* Whichever neighbour falls first turns this line off, in both directions of a late decision.
+XMIU N4 XU N5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMID N5 XD N6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* evaluation foot
+XME N6 EVAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sutel_rom_line
+
+* replica comparator
+* Full overdrive (REF gate at VSS) makes its decision certain from the first edge. A 25 %
+* width imbalance with both gates at VDD was tried and fell the wrong way after power-up.
+* The slow inverters after it cover the longer regeneration of a 1/8 LSB decision.
+.subckt sutel_rom_replica VDD VSS CLK DONE
+XM1 DP VDD TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 DN VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 OUTA OUTB DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 OUTB OUTA DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 OUTB OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7 OUTA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 OUTB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decision detect
+* The trip sits near 0.4 V, under the common-mode dip that both outputs share before regeneration.
+XM11 DONE OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM12 DONE OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM13 OBD OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM14 OBD OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends sutel_rom_replica
+
+* slow inverter for the phase delays
+* L 1 devices give about 0.5 ns a stage at tt and track the comparators over corners
+.subckt sutel_rom_slowinv VDD VSS A Y
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends sutel_rom_slowinv
+
+* plain inverter
+.subckt sutel_rom_inv VDD VSS A Y
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sutel_rom_inv
+
+* two-input NOR
+.subckt sutel_rom_nor VDD VSS A B Y
+XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP1 M A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 Y B M VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends sutel_rom_nor
+
+* two-input NAND
+.subckt sutel_rom_nand VDD VSS A B Y
+XMN1 Y A M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sutel_rom_nand
+
+* bit-line precharge and keeper
+.subckt sutel_rom_bitline VDD VSS PRE BL
+XMP BL PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKP BL BLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIN BLN BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP BLN BL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends sutel_rom_bitline
+
+.subckt sutel_rom VDD VSS CLK T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 BL0 BL1 BL2 BL3 LE
+
+* clock buffer
+XCK1 VDD VSS CLK CLKB sutel_rom_inv
+XCK2 VDD VSS CLKB CLKI sutel_rom_inv
+
+* evaluation start from the replica
+XREP VDD VSS CLKI DONE sutel_rom_replica
+XS1 VDD VSS DONE S1 sutel_rom_slowinv
+XS2 VDD VSS S1 S2 sutel_rom_slowinv
+XS3 VDD VSS S2 S3 sutel_rom_slowinv
+XS4 VDD VSS S3 EVS sutel_rom_slowinv
+
+* evaluation window
+XE1 VDD VSS EVS E1 sutel_rom_slowinv
+XE2 VDD VSS E1 E2 sutel_rom_slowinv
+XE3 VDD VSS E2 E3 sutel_rom_slowinv
+XE4 VDD VSS E3 E4 sutel_rom_slowinv
+XE5 VDD VSS E4 E5 sutel_rom_slowinv
+XE6 VDD VSS E5 E6 sutel_rom_slowinv
+XE7 VDD VSS E6 E7 sutel_rom_slowinv
+XE8 VDD VSS E7 E8 sutel_rom_slowinv
+XE9 VDD VSS E8 E9 sutel_rom_slowinv
+XE10 VDD VSS E9 EVD sutel_rom_slowinv
+XEB VDD VSS EVS EVSB sutel_rom_inv
+XEV VDD VSS EVSB EVD EVAL sutel_rom_nor
+
+* latch enable from EVAL end to CLK fall
+XLE1 VDD VSS CLKI EVD LEB sutel_rom_nand
+XLE2 VDD VSS LEB LE sutel_rom_inv
+
+* precharge after CLK falls and EVD follows
+XPR1 VDD VSS CLKI EVD PREB sutel_rom_nor
+XPR2 VDD VSS PREB PRE sutel_rom_inv
+
+* select lines
+XL0 VDD VSS PRE EVAL X0 WL0 VDD TB1 TB2 VDD VDD X1 VDD sutel_rom_line
+XL1 VDD VSS PRE EVAL X1 WL1 T1 TB2 TB3 VDD VDD X2 X0 sutel_rom_line
+XL2 VDD VSS PRE EVAL X2 WL2 T2 TB3 TB4 T1 VDD X3 X1 sutel_rom_line
+XL3 VDD VSS PRE EVAL X3 WL3 T3 TB4 TB5 T2 T1 X4 X2 sutel_rom_line
+XL4 VDD VSS PRE EVAL X4 WL4 T4 TB5 TB6 T3 T2 X5 X3 sutel_rom_line
+XL5 VDD VSS PRE EVAL X5 WL5 T5 TB6 TB7 T4 T3 X6 X4 sutel_rom_line
+XL6 VDD VSS PRE EVAL X6 WL6 T6 TB7 TB8 T5 T4 X7 X5 sutel_rom_line
+XL7 VDD VSS PRE EVAL X7 WL7 T7 TB8 TB9 T6 T5 X8 X6 sutel_rom_line
+XL8 VDD VSS PRE EVAL X8 WL8 T8 TB9 TB10 T7 T6 X9 X7 sutel_rom_line
+XL9 VDD VSS PRE EVAL X9 WL9 T9 TB10 TB11 T8 T7 X10 X8 sutel_rom_line
+XL10 VDD VSS PRE EVAL X10 WL10 T10 TB11 TB12 T9 T8 X11 X9 sutel_rom_line
+XL11 VDD VSS PRE EVAL X11 WL11 T11 TB12 TB13 T10 T9 X12 X10 sutel_rom_line
+XL12 VDD VSS PRE EVAL X12 WL12 T12 TB13 TB14 T11 T10 X13 X11 sutel_rom_line
+XL13 VDD VSS PRE EVAL X13 WL13 T13 TB14 TB15 T12 T11 X14 X12 sutel_rom_line
+XL14 VDD VSS PRE EVAL X14 WL14 T14 TB15 VDD T13 T12 X15 X13 sutel_rom_line
+XL15 VDD VSS PRE EVAL X15 WL15 T15 VDD VDD T14 T13 VDD X14 sutel_rom_line
+
+* bit lines
+XBL0 VDD VSS PRE BL0 sutel_rom_bitline
+XBL1 VDD VSS PRE BL1 sutel_rom_bitline
+XBL2 VDD VSS PRE BL2 sutel_rom_bitline
+XBL3 VDD VSS PRE BL3 sutel_rom_bitline
+
+* bit devices, one for every set bit of the line number
+XB1_0 BL0 WL1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2_1 BL1 WL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3_0 BL0 WL3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3_1 BL1 WL3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB4_2 BL2 WL4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB5_0 BL0 WL5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB5_2 BL2 WL5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB6_1 BL1 WL6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB6_2 BL2 WL6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB7_0 BL0 WL7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB7_1 BL1 WL7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB7_2 BL2 WL7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB8_3 BL3 WL8 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB9_0 BL0 WL9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB9_3 BL3 WL9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB10_1 BL1 WL10 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB10_3 BL3 WL10 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB11_0 BL0 WL11 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB11_1 BL1 WL11 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB11_3 BL3 WL11 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB12_2 BL2 WL12 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB12_3 BL3 WL12 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB13_0 BL0 WL13 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB13_2 BL2 WL13 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB13_3 BL3 WL13 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB14_1 BL1 WL14 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB14_2 BL2 WL14 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB14_3 BL3 WL14 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB15_0 BL0 WL15 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB15_1 BL1 WL15 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB15_2 BL2 WL15 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB15_3 BL3 WL15 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sutel_rom

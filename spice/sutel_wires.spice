@@ -1,0 +1,33 @@
+* SUTEL estimated wire loads
+* Estimates from planned routing lengths at about 0.1 fF/um of first- and second-level metal
+* to substrate and neighbours. A block loses these once it is drawn and extracted.
+
+* T or TB rail, comparator to the far end of the ROM array, about 150 um
+.subckt sutel_wire_rail A VSS
+C1 A VSS 15f
+.ends sutel_wire_rail
+
+* bit line along sixteen line cells to its latch, about 100 um
+.subckt sutel_wire_bitline A VSS
+C1 A VSS 10f
+.ends sutel_wire_bitline
+
+* clock tree to fifteen comparators and the ROM, about 400 um
+.subckt sutel_wire_clock A VSS
+C1 A VSS 40f
+.ends sutel_wire_clock
+
+* amplifier output bus to fifteen isolation resistors, about 300 um
+.subckt sutel_wire_input A VSS
+C1 A VSS 30f
+.ends sutel_wire_input
+
+* ladder tap to its comparator, about 50 um
+.subckt sutel_wire_tap A VSS
+C1 A VSS 5f
+.ends sutel_wire_tap
+
+* latch output to the channel pin, about 50 um
+.subckt sutel_wire_output A VSS
+C1 A VSS 5f
+.ends sutel_wire_output

@@ -1,0 +1,18 @@
+# Test cases
+
+The raw files in this folder are generated. ngspice-45 wrote all six of them from the RC deck `rc.sp` (1 kOhm, 1 nF, so the time constant is 1 us and the corner is 159.15 kHz). To regenerate them, run this from this folder:
+
+```
+ngspice -b rc.sp
+```
+
+| File | Format | Plots |
+|---|---|---|
+| rc_tran_binary.raw | binary | transient, `time`, `v(in)`, `v(out)` |
+| rc_tran_ascii.raw | ASCII | transient, `time`, `v(in)`, `v(out)` |
+| rc_ac_binary.raw | binary | AC, `frequency`, `v(out)` |
+| rc_ac_ascii.raw | ASCII | AC, `frequency`, `v(out)` |
+| rc_two_plots_binary.raw | binary | transient, then AC |
+| rc_two_plots_ascii.raw | ASCII | transient, then AC |
+
+The step starts at time zero from an uncharged capacitor (`uic`), so `v(out)` is 1 - exp(-1) at 1 us, and the AC magnitude of `v(out)` is 1/sqrt(2) at the corner. The truncated and garbled copies used by tests/test_rawfile.py are made from these files in a temporary folder at test time and are not kept here.
