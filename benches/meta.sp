@@ -73,7 +73,8 @@ XDC15 tap15 0 sutel_ladder_decap
 RTIE15 tap15 xq.in15 1e12
 
 * resolution nudge on comparator 8, off until the late cases
-INUDGE xq.xc8.outa 0 pulse(0 0 30n 0.1n 0.1n 1n 2u)
+* A positive current drains OUTA and pushes the comparator toward one.
+INUDGE xq.xc8.outa 0 pwl(0 0 1u 0)
 
 XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + d0 d1 d2 d3 sutel_quantizer
@@ -125,13 +126,18 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   alter rtap$&k = 1e12
   alter rtie$&k = 1e-3
 
-  * nudge comparator 8 toward one, then toward zero, 1 ns into EVAL
+  * resolve comparator 8 toward one from a reading of zero
   if $tied eq 16
-    alter @inudge[pulse] = [ 0 2u $nudge_at 0.1n 0.1n 1n 2u ]
+    alter @inudge[pwl] = [ 0 0 $nudge_at 0 $nudge_rise 2u $nudge_end 2u $nudge_off 0 ]
   end
+
+  * resolve comparator 8 toward zero
+  * It cannot be read as one first, because T passes the ROM's threshold only after the
+  * StrongARM has committed, and a committed latch holds against hundreds of uA.
   if $tied eq 17
-    alter @inudge[pulse] = [ 0 -2u $nudge_at 0.1n 0.1n 1n 2u ]
+    alter @inudge[pwl] = [ 0 0 $nudge_at 0 $nudge_rise (-2u) $nudge_end (-2u) $nudge_off 0 ]
   end
+
   run
 
   * EVAL window and the tied comparator at its start
@@ -146,8 +152,14 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   meas tran t_end find v(xq.t$&k) at=$&eval_end
   let split = abs(out_a - out_b) * 1000
   if $tied eq 8
-    let nudge = eval_start + 1n
+    let nudge = eval_start + 0.1n
     set nudge_at = $&nudge
+    let nudge = eval_start + 0.15n
+    set nudge_rise = $&nudge
+    let nudge = eval_start + 1.15n
+    set nudge_end = $&nudge
+    let nudge = eval_start + 1.2n
+    set nudge_off = $&nudge
   end
 
   * select nodes low just before EVAL ends
@@ -191,6 +203,7 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
     end
     echo "late case $tied: T $&t_start V at EVAL start, $&t_end V at EVAL end, $&lines lines"
     echo "late_resolved = $&resolved"
+    echo "late_t_start_v = $&t_start"
     echo "late_lines = $&lines"
     echo "late_error_lsb = $&worst"
   end

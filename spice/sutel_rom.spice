@@ -38,7 +38,7 @@ XME N6 EVAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * replica comparator
 * Full overdrive (REF gate at VSS) makes its decision certain from the first edge. A 25 %
 * width imbalance with both gates at VDD was tried and fell the wrong way after power-up.
-* The slow inverters after it cover the longer regeneration of a 1/8 LSB decision.
+* The two inverters after it cover the longer regeneration of a 1/8 LSB decision.
 .subckt sutel_rom_replica VDD VSS CLK DONE
 XM1 DP VDD TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 DN VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -105,11 +105,12 @@ XCK1 VDD VSS CLK CLKB sutel_rom_inv
 XCK2 VDD VSS CLKB CLKI sutel_rom_inv
 
 * evaluation start from the replica
+* Two plain inverters put EVAL about 0.3 ns after the replica, when a 1/8 LSB decision is
+* complete but a tied comparator is still within 100 mV of balance. Four slow inverters
+* (2.4 ns) let a tied comparator resolve before EVAL and were dropped.
 XREP VDD VSS CLKI DONE sutel_rom_replica
-XS1 VDD VSS DONE S1 sutel_rom_slowinv
-XS2 VDD VSS S1 S2 sutel_rom_slowinv
-XS3 VDD VSS S2 S3 sutel_rom_slowinv
-XS4 VDD VSS S3 EVS sutel_rom_slowinv
+XS1 VDD VSS DONE S1 sutel_rom_inv
+XS2 VDD VSS S1 EVS sutel_rom_inv
 
 * evaluation window
 XE1 VDD VSS EVS E1 sutel_rom_slowinv
