@@ -39,6 +39,9 @@ XMTB1 0 tb tb1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps
 XMTB2 tb1 tb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .save v(t) v(ref)
+
+* Every tran limits its step to 10 ps. With the default step and trtol the latch resolves on
+* truncation error, and decisions come out wrong for inputs of up to 20 mV.
 .tran 0.1n 20n 0 10p
 
 .control
@@ -72,8 +75,6 @@ if tap lt 0
 end
 
 * widen the bracket until its ends decide both ways
-* The 10 ps step limit is needed because a coarser one lets the latch resolve on truncation
-* error and the decision stops being monotonic in the input.
 while widened lt 3
   let trial = tap + low
   alter vin dc = $&trial
