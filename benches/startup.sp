@@ -11,22 +11,11 @@ VREF VREF 0 0.9
 VINP INP 0 0.05
 VINN INN 0 0
 
-* bias and OTA in the difference amplifier, wired as in sutel_frontend
-XBIAS VDD VSS VBN VBP sutel_bias
-XOTA VDD VSS PLUS MINUS OUT VBN VBP sutel_ota
-XR1P INP PLUS VSS sutel_frontend_unit
-XR1N INN MINUS VSS sutel_frontend_unit
-XR2P1 PLUS P1 VSS sutel_frontend_unit
-XR2P2 P1 P2 VSS sutel_frontend_unit
-XR2P3 P2 P3 VSS sutel_frontend_unit
-XR2P4 P3 VREF VSS sutel_frontend_unit
-XR2N1 MINUS N1 VSS sutel_frontend_unit
-XR2N2 N1 N2 VSS sutel_frontend_unit
-XR2N3 N2 N3 VSS sutel_frontend_unit
-XR2N4 N3 OUT VSS sutel_frontend_unit
+* difference amplifier with its bias
+XFE VDD VSS INP INN VREF OUT sutel_frontend
 
 * probe: one bias PMOS unit copies the reference current into a 0.9 V bench node
-XPROBE PROBE VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPROBE PROBE xfe.vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VPROBE PROBE 0 0.9
 
 .control

@@ -1,0 +1,100 @@
+# SUTEL design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix
+that went in. Figures are from `signoff sim` runs of the schematic at tt unless stated.
+
+## Simulation cost
+
+Ten channel conversions (`ramp.sp` stopped at 10.25 us) took 30 s of CPU at tt with
+`trtol=1` and a 20 ns step limit, about 320 time points a conversion. The benches were
+sized from that figure: the 141-step ramp is about 7 minutes at tt, which is over the
+5 CPU-minute target for one bench at one corner; the bubble bench (56 conversions) and the
+meta bench (17 one-conversion runs) take about 1.5 minutes each, the power bench 35 s,
+stb 7 s, startup 1.4 s and one offset sample 3.5 s.
+
+## Comparator and clock phases
+
+**Replica fell the wrong way after power-up.** The replica first had both gates at VDD and
+a 25 % wider IN device. Its tail node floats up to 1.44 V while CLK is low, and the
+larger drain capacitance of the wide side nearly cancels its larger current, so on the
+first edge OUTB fell and EVAL never started. The REF device's gate now sits at VSS, so the
+decision cannot go the other way.
+
+**Phase delays four times too long.** Inverters with L = 2 um gave 1.9 ns a stage, so EVAL
+started 8.5 ns after CLK and lasted 20 ns. The window chain now uses L = 1 um (5.4 ns for
+ten stages).
+
+**Tied comparator resolved before EVAL.** With EVAL 2.7 ns after CLK, a comparator with
+IN and REF on one node had fully resolved when the ROM read it (split 1800 mV against the
+100 mV of meta_held). Three attempts are recorded:
+
+1. TD loaded by one NMOS gate (w 7, l 0.3) sized for T's capacitance: split 1800 mV.
+2. TD loaded by a copy of T's load (three ROM gates and 15 fF of MIM for the rail's wire
+   estimate). An edit removed the TD-side inverter in the same change, so this attempt
+   was unbalanced and gave 1800 mV as well.
+3. TD and TBD each loaded by a copy of T's and TB's loads, with the inverter restored:
+   the outputs track each other to 1 mV until 21.2 ns, but the split still grows with a
+   73 ps time constant and passes 100 mV 1.0 ns after CLK crosses mid-rail.
+
+The fix was in the timing, not the loads: EVAL now starts two plain inverters after the
+replica, 0.65 ns after CLK crosses mid-rail, when a 1/8 LSB decision is complete and a tied
+comparator is within 10 mV of balance (meta_held 0.5 to 7.3 mV at tt).
+
+**A late 1 selected a second line.** The first ROM had the interlock from X(L+1) only.
+Every stack now has interlocks from both neighbours. The meta bench resolves comparator 8
+from balance toward 1 inside EVAL; line 7 fires first and line 8 is held off.
+
+**A comparator read as 1 cannot be turned back to 0.** The resolve-toward-0 case was first
+built as a lean toward 1 followed by a pull toward 0 into OUTA. Even 200 uA could not
+reverse the latch once T had passed 1.2 V, because the StrongARM commits before its
+buffered T reaches the ROM's threshold. A balanced comparator reads as 0 here (T near
+0.6 V), so the late cases start from balance.
+
+## Benches
+
+**Wrong decisions from the solver.** With a 20 ns step limit and the default `trtol`, a
+comparator with 60 mV of overdrive resolved the wrong way, because the solver stepped
+across its regeneration. Every bench that clocks comparators sets `trtol=1`.
+
+**Control-language traps.** A node named `le` cannot be probed, because `le` is an
+operator. A vector substituted into a node name must be written `{$name}`. A negative
+number inside an `alter` vector is read as a subtraction unless it is in parentheses.
+
+**Comparator kick.** The tap recovers from the sampling kick faster than the isolated IN
+node, so comparators far from their threshold see up to 0.5 LSB of differential kick.
+That kick cannot move their decision. The ramp bench now reports the kick only for
+comparators within 1 LSB of their threshold, over the 0.8 ns integration window
+(0.074 LSB at tt).
+
+## Front end
+
+**Bias diode on the wrong node.** VBP sat at 0 V and the reference ran at 20 uA. The
+diode-connected PMOS now sits on the N2 branch.
+
+**No model for a 30 um PMOS.** pfet_01v8 at w 0.42, l 30 has no bin (the kit stops near
+20 um). The start-up pull-up is three w 0.5, l 20 devices in series, at 0.2 uA.
+
+**Start-up pull-up too strong.** One w 0.5, l 20 device drew 0.65 uA. The three-device
+stack replaced it.
+
+**Comments after a device line.** Text after an instance was read as more node or model
+names, so the cell was refused. Comments are on lines of their own.
+
+**Low crossover and margin.** The first sizing crossed at 1.6 MHz with 56.7 deg, because the
+fifteen 50 kOhm and 1 pF branches are half capacitive near 3 MHz and gm6 was 226 uS. A
+short, wide second stage (372 uS), a smaller Cc and a larger Rz gave 65.6 deg at 2.9 MHz.
+
+**Second stage short at sf_cold.** With 26 units the source gave 17.5 uA where the bias
+falls to 0.67 uA. It is 28 units (18.8 uA).
+
+**OTA offset.** A w 1, l 2 mirror gave about 2.5 mV of input offset sigma. It is w 2,
+l 4 (about 1.7 mV, estimated from the kit's coefficients), at a cost of 2 deg of margin.
+
+**Slow operating point at ff_cold.** With the comparators latched the stb bench spent
+30 s in gmin stepping. `rshunt=1e12` brought it to 10 s, and the bench now checks the
+operating point before it trusts the AC result, because ngspice gives one after a failed
+operating point.
+
+**stb control script.** Plot names cannot be built from a variable, a loop counter kept in
+a vector is lost when the plot changes, `<` in `let` is a redirection, and the current
+injection ratio is i/(1 - i). Each was fixed in the bench.
