@@ -128,14 +128,14 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
 
   * resolve comparator 8 toward one from a reading of zero
   if $tied eq 16
-    alter @inudge[pwl] = [ 0 0 $nudge_at 0 $nudge_rise 2u $nudge_end 2u $nudge_off 0 ]
+    alter @inudge[pwl] = [ 0 0 $nudge_at 0 $nudge_rise 10u $nudge_end 10u $nudge_off 0 ]
   end
 
   * resolve comparator 8 toward zero
   * It cannot be read as one first, because T passes the ROM's threshold only after the
   * StrongARM has committed, and a committed latch holds against hundreds of uA.
   if $tied eq 17
-    alter @inudge[pwl] = [ 0 0 $nudge_at 0 $nudge_rise (-2u) $nudge_end (-2u) $nudge_off 0 ]
+    alter @inudge[pwl] = [ 0 0 $nudge_at 0 $nudge_rise (-10u) $nudge_end (-10u) $nudge_off 0 ]
   end
 
   run

@@ -28,16 +28,17 @@ last column names the bench, row or run that now covers it.
      - T from one StrongARM output and TB from the other are equal at metastability, so
        at sf_cold both neighbouring lines fire and at fs_hot neither does.
      - serious
-     - TB is T inverted. The other output drives a copy of T's load (its own inverter,
-       three ROM gates and the rail's wire estimate), and its inverter drives a copy of
-       TB's load.
+     - TB and T both come from OUTA, through three equal inverters (OUTA, TI, TB, T).
+       OUTB drives the same three inverters, loaded by copies of TB's and T's ROM gates
+       and rail wire estimates, so the latch sees equal loads.
      - meta bench (rows meta_lines, meta_error) at every corner
    * - 3
      - EVAL 15 to 80 ns after CLK lets a tied comparator leave balance (15 time constants,
        under 5 ns) before the ROM reads it.
      - serious
      - A full-overdrive replica StrongARM and two inverters start EVAL 0.65 ns after CLK
-       crosses mid-rail at tt. A tied comparator is then still within 10 mV of balance.
+       crosses mid-rail at tt. A tied comparator is then still within a few mV of
+       balance.
      - meta bench (row meta_held)
    * - 4
      - A comparator read as 1 resolves toward 0 during EVAL, so lines m and m-1 both fire

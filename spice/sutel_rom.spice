@@ -6,17 +6,21 @@
 .subckt sutel_rom_line VDD VSS PRE EVAL X WL TL TBU1 TBU2 TD1 TD2 XU XD
 
 * precharge and full keeper
+* W 0.84 precharge restores 15 fF within the 490 ns low phase; L 1 keepers are weak enough
+* for a 1 um stack to win and strong enough to hold a node against leakage
 * The keeper also holds X low after EVAL ends, because the word line must stay up until CLK falls.
 XMP X PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMKP X WL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMKN X WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * word-line inverter
+* W 1 raises a word line loaded by up to four bit devices in about 100 ps
 * strong NMOS puts the trip near 0.7 V, below any charge-sharing droop on X
 XMWN WL X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP WL X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gating stack
+* W 1 L 0.15 T devices, W 0.42 L 0.3 TB devices: about 5 to 1 in W/L
 * T devices are strong and TB devices weak, so a comparator left at its mid level reads as one
 XMT X TL N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU1 N1 TBU1 N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -53,6 +57,7 @@ XM9 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decision detect
+* OBD is a load on OUTB equal to DONE's on OUTA, so the replica's outputs stay matched
 * The trip sits near 0.4 V, under the common-mode dip that both outputs share before regeneration.
 XM11 DONE OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM12 DONE OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -61,19 +66,22 @@ XM14 OBD OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 .ends sutel_rom_replica
 
 * slow inverter for the phase delays
-* L 1 devices give about 0.5 ns a stage at tt and track the comparators over corners
+* L 1 devices give about 0.5 ns a stage at tt, against 66 ps for an L 0.15 fan-out of four
+* (delay tables), and track the comparators over corners
 .subckt sutel_rom_slowinv VDD VSS A Y
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends sutel_rom_slowinv
 
 * plain inverter
+* near-minimum size, PMOS twice NMOS
 .subckt sutel_rom_inv VDD VSS A Y
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sutel_rom_inv
 
 * two-input NOR
+* series PMOS at W 2 to match the NMOS pull-down
 .subckt sutel_rom_nor VDD VSS A B Y
 XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -82,6 +90,7 @@ XMP2 Y B M VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 .ends sutel_rom_nor
 
 * two-input NAND
+* series NMOS at W 1 to match the PMOS pull-up
 .subckt sutel_rom_nand VDD VSS A B Y
 XMN1 Y A M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 M B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,6 +99,7 @@ XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 .ends sutel_rom_nand
 
 * bit-line precharge and keeper
+* W 1 precharge for 40 fF of bit line; the L 1 keeper loses to one W 1 bit device
 .subckt sutel_rom_bitline VDD VSS PRE BL
 XMP BL PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP BL BLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -113,6 +123,8 @@ XS1 VDD VSS DONE S1 sutel_rom_inv
 XS2 VDD VSS S1 EVS sutel_rom_inv
 
 * evaluation window
+* Fourteen stages keep LE low for at least 6 ns after CLK rises at ff_cold, so D holds
+* the previous code past the next edge + 5 ns. Ten stages gave 4.8 ns there.
 XE1 VDD VSS EVS E1 sutel_rom_slowinv
 XE2 VDD VSS E1 E2 sutel_rom_slowinv
 XE3 VDD VSS E2 E3 sutel_rom_slowinv
@@ -122,7 +134,11 @@ XE6 VDD VSS E5 E6 sutel_rom_slowinv
 XE7 VDD VSS E6 E7 sutel_rom_slowinv
 XE8 VDD VSS E7 E8 sutel_rom_slowinv
 XE9 VDD VSS E8 E9 sutel_rom_slowinv
-XE10 VDD VSS E9 EVD sutel_rom_slowinv
+XE10 VDD VSS E9 E10 sutel_rom_slowinv
+XE11 VDD VSS E10 E11 sutel_rom_slowinv
+XE12 VDD VSS E11 E12 sutel_rom_slowinv
+XE13 VDD VSS E12 E13 sutel_rom_slowinv
+XE14 VDD VSS E13 EVD sutel_rom_slowinv
 XEB VDD VSS EVS EVSB sutel_rom_inv
 XEV VDD VSS EVSB EVD EVAL sutel_rom_nor
 
@@ -159,6 +175,7 @@ XBL2 VDD VSS PRE BL2 sutel_rom_bitline
 XBL3 VDD VSS PRE BL3 sutel_rom_bitline
 
 * bit devices, one for every set bit of the line number
+* W 1 discharges a 40 fF bit line in about 1 ns
 XB1_0 BL0 WL1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB2_1 BL1 WL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB3_0 BL0 WL3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

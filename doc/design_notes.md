@@ -36,9 +36,21 @@ IN and REF on one node had fully resolved when the ROM read it (split 1800 mV ag
    the outputs track each other to 1 mV until 21.2 ns, but the split still grows with a
    73 ps time constant and passes 100 mV 1.0 ns after CLK crosses mid-rail.
 
-The fix was in the timing, not the loads: EVAL now starts two plain inverters after the
-replica, 0.65 ns after CLK crosses mid-rail, when a 1/8 LSB decision is complete and a tied
-comparator is within 10 mV of balance (meta_held 0.5 to 7.3 mV at tt).
+The timing fix came next: EVAL now starts two plain inverters after the replica, 0.65 ns
+after CLK crosses mid-rail, when a 1/8 LSB decision is complete and a tied comparator was
+within 10 mV of balance at tt (meta_held 0.5 to 7.3 mV). The first run at every corner
+still missed at fs_hot (415 mV): there T lagged its copy TD by 60 mV while both buffers
+swung, and that difference reached OUTA and OUTB through the buffers' Miller capacitance.
+
+4. Each output now drives three equal inverters (OUTA to TI to TB to T, and OUTB to TDI to
+   TBD to TD), with copies of TB's and T's ROM loads on TBD and TD. The rail loads sit two
+   stages from the latch, and the split at EVAL start fell to 4.2 mV at fs_hot, 0.2 mV at
+   tt and 0.1 mV at ff_cold (single runs of comparator 8 tied).
+
+**Latches open before the next edge + 5 ns at ff_cold.** The first run at every corner
+gave 15 hold mismatches in the ramp and 42 in the bubble bench at ff_cold, all at the
+reading 5 ns after the next CLK rise: ten slow inverters ended EVAL, and so raised LE,
+4.8 ns after the edge. Fourteen stages put LE at about 6.3 ns at ff_cold and 8.6 ns at tt.
 
 **A late 1 selected a second line.** The first ROM had the interlock from X(L+1) only.
 Every stack now has interlocks from both neighbours. The meta bench resolves comparator 8
@@ -49,6 +61,10 @@ built as a lean toward 1 followed by a pull toward 0 into OUTA. Even 200 uA coul
 reverse the latch once T had passed 1.2 V, because the StrongARM commits before its
 buffered T reaches the ROM's threshold. A balanced comparator reads as 0 here (T near
 0.6 V), so the late cases start from balance.
+
+**Late cases too weak at the corners.** A 2 uA nudge 0.1 ns into EVAL lost to the
+comparator's own drift at ss_hot, ff_cold and fs_hot in the first run at every corner.
+The nudge is 10 uA.
 
 ## Benches
 

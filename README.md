@@ -1,0 +1,124 @@
+# SUTEL
+
+SUTEL is a 4-bit, 1 MS/s current-sense digitizer in SKY130, drawn at transistor level for
+ngspice. One channel sits beside each compute tile of an inference accelerator and reads
+the voltage across a low-side shunt in the tile's ground return (0 to 100 mV at a common
+mode of 0 to 50 mV) for the tile's power-capping loop.
+
+A gain-4 difference amplifier lifts the shunt voltage to a 400 mV span above the bench
+reference VREF. A resistor ladder between VREF and VREFH gives fifteen thresholds 25 mV
+apart, and fifteen StrongARM comparators sample on the rising clock edge. Their
+thermometer code drives a precharged ROM whose line gating tolerates bubbles and a
+metastable comparator, and four latches hold the code until the next conversion.
+
+```
+ INP --R1--+--4R1-- VREF                VREFH --+
+           |+                                   R   TAP15 -> cmp15 -> T15,TB15 --+
+          OTA ---- VOUT --> 50k/1p --> IN of each comparator          ...         +--> ROM: 16 lines --> BL0..3 --> latches --> D0..D3
+           |-                                   R   TAP1  -> cmp1  -> T1,TB1  ---+        ^ EVAL, LE
+ INN --R1--+--4R1-- VOUT                VREF  --+                                         |
+ CLK ---------------------------------------------> comparators, replica comparator --> clock phases in the ROM
+```
+
+VOUT = VREF + 4 (INP - INN). One LSB is 6.25 mV at the input and 25 mV at the ladder, and
+code k covers inputs from k to k + 1 LSB.
+
+## The bubble-tolerant encoder
+
+A two-input NAND transition detector turns a bubble into two selected ROM lines (lines 10
+and 13 together read as 15, or 8 with a binary ROM). In SUTEL each of the sixteen select
+lines is a precharged node pulled down through a stack that implements
+
+    t(L) . /t(L+1) . /t(L+2) . (t(L-1) + t(L-2))
+
+with three series NMOS, a parallel pair, an interlock from each neighbouring select node
+and an EVAL foot. Exactly one line fires for every thermometer code and for each of the 40
+patterns with one or two zeros under the top one, within 1 LSB of the count of ones. T
+and TB come from one StrongARM output through one inverter chain, so a metastable
+comparator is seen as one level, and the interlocks let whichever neighbour fires first hold the other off when a
+comparator resolves during EVAL. A replica comparator with full overdrive starts EVAL
+0.65 ns after the clock crosses mid-rail, and LE rises when EVAL ends.
+
+## Ports
+
+| Port | Direction | Range | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V, -40 to 105 C | one supply |
+| INP, INN | input | 0 to 100 mV differential, 0 to 50 mV common mode | shunt terminals |
+| VREF | input | 0.9 V | amplifier reference and ladder bottom |
+| VREFH | input | VREF + 0.400 V | ladder top |
+| CLK | input | 1 MHz, 50 % duty, 1 ns edges | sample clock |
+| D0 to D3 | output | CMOS | code of the sample taken at the last CLK rise, valid from CLK rise + 30 ns to the next CLK rise + 5 ns |
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The machine needs ngspice, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command.
+Two commands do the rest of the set-up and run the work:
+
+| Command | What it does |
+|---|---|
+| `make ramp` | installs the Python packages, then runs the main job: the channel ramp at tt |
+| `make test` | installs the Python packages, then runs the pytest cases of the measurement code |
+
+`make sim BENCH=meta CORNER=ss_hot` runs one bench at one corner, and `make signoff` runs
+the whole sign-off. `bash .ci/run` is what CI runs: the Debian and Python packages, the
+tests, `signoff run` on every configuration in signoff/, and the pending list.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this design flow. `signoff run
+signoff/sutel.toml` simulates every bench at the five locked corners (tt; ss at 1.7 V and
+105 C; ff at 1.9 V and -40 C; sf at 1.7 V and -40 C; fs at 1.9 V and 105 C), with 30
+fixed-seed mismatch samples where matching matters, and holds each figure to its limit. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every item that failed is listed in signoff/pending with its reason.
+
+The limits are the specification's. They are locked in signoff/sutel.limits.toml, which
+`signoff lock` compares with the locked original and which no change may ease.
+signoff/sutel.toml includes it and adds the benches, the planted fault and the project's
+own rows.
+
+| Bench | Circuit | Prints |
+|---|---|---|
+| ramp | channel, 141 conversions from -5 % to +105 % of full scale in 1/8 LSB steps | codes_seen, reversals, t1 to t15, kick_lsb, hold_mismatches |
+| bubble | quantizer with its taps set for the 16 codes and the 40 bubble patterns | lines and code_error_lsb for each pattern, hold_mismatches |
+| meta | quantizer, each comparator in turn with IN and REF on one node, and two cases that resolve during EVAL | code_error_lsb, lines, split_mv, t_level_v, late_* |
+| stb | difference amplifier loaded by the comparator array, CLK held low and high | pm_deg, gbw_mhz, dc_loop_gain_db |
+| startup | bias and amplifier with VDD ramped from 0 V in 10 us | bias_ua |
+| offset | one comparator with its isolation and the ladder, trip point by bisection | offset_mv |
+| power | channel at mid-scale over 10 conversions | total_uw |
+
+The planted fault tests/faults/rom_gating_reference.patch removes the T(L-1) device of
+every parallel pair, which is the reference ROM's gating. The bubble bench must then
+find a pattern with no line or two lines.
+
+## Blocks
+
+| Block | File | Content |
+|---|---|---|
+| Bias | spice/sutel_bias.spice | beta-multiplier reference with a res_high_po resistor and start-up, 0.94 uA at tt |
+| OTA | spice/sutel_ota.spice | two-stage Miller, PMOS input pair, MIM Cc with a res_high_po nulling resistor |
+| Difference amplifier | spice/sutel_frontend.spice | bias, OTA and four resistors from one 50 kOhm unit (R2 is four units) |
+| Ladder | spice/sutel_ladder.spice | sixteen 2.5 kOhm res_high_po units, 1 pF MIM on every tap |
+| Comparator | spice/sutel_comparator.spice | StrongARM, three equal inverters on each output, T and TB from one side, copies of their loads on the other |
+| ROM | spice/sutel_rom.spice | sixteen select lines, word lines, four bit lines with keepers, replica comparator and clock phases |
+| Output latch | spice/sutel_latch.spice | level-sensitive latch with a low input threshold for the bit lines' reduced high level |
+| Quantizer | spice/sutel_quantizer.spice | fifteen comparators with their 50 kOhm, 1 pF input isolation, the ROM and four latches |
+| Channel | spice/sutel_channel.spice | difference amplifier, ladder and quantizer |
+| Wire loads | spice/sutel_wires.spice | estimated wire capacitance, placed by each parent |
+
+Devices are sized from the gm/ID and delay tables in sizing/tables, which sizing/gmid.py
+and sizing/delay.py build from ngspice sweeps at the five corners (see sizing/README.md).
+The measurement code in sutel/ reads ngspice raw files and computes codes, histograms,
+transition levels and SNDR. The design notes (doc/design_notes.md) keep each failure met
+on the way, and doc/design_review.rst the review of the plan.
+
+## Not built yet
+
+The Python model, the sndr and model_agreement rows, the drawn ROM and latches with their
+DRC, LVS and extraction, the layout and model faults, and the datasheet are not built yet.
+Each stands in signoff/pending with its reason, and CI prints that list.
