@@ -10,67 +10,67 @@ VIN in_source 0 1.1
 RIN in_source in 500
 
 * taps through a ladder-like source, each with its own tap capacitor
-* RTIE puts a tap on its comparator's isolated IN node while that comparator is tied.
+* RTIE joins a comparator's isolated IN and REF nodes while that comparator is tied.
 VTAP1 tap1_source 0 1.1
 RTAP1 tap1_source tap1 2.5k
 XDC1 tap1 0 sutel_ladder_decap
-RTIE1 tap1 xq.in1 1e12
+RTIE1 xq.ref1 xq.in1 1e12
 VTAP2 tap2_source 0 1.1
 RTAP2 tap2_source tap2 2.5k
 XDC2 tap2 0 sutel_ladder_decap
-RTIE2 tap2 xq.in2 1e12
+RTIE2 xq.ref2 xq.in2 1e12
 VTAP3 tap3_source 0 1.1
 RTAP3 tap3_source tap3 2.5k
 XDC3 tap3 0 sutel_ladder_decap
-RTIE3 tap3 xq.in3 1e12
+RTIE3 xq.ref3 xq.in3 1e12
 VTAP4 tap4_source 0 1.1
 RTAP4 tap4_source tap4 2.5k
 XDC4 tap4 0 sutel_ladder_decap
-RTIE4 tap4 xq.in4 1e12
+RTIE4 xq.ref4 xq.in4 1e12
 VTAP5 tap5_source 0 1.1
 RTAP5 tap5_source tap5 2.5k
 XDC5 tap5 0 sutel_ladder_decap
-RTIE5 tap5 xq.in5 1e12
+RTIE5 xq.ref5 xq.in5 1e12
 VTAP6 tap6_source 0 1.1
 RTAP6 tap6_source tap6 2.5k
 XDC6 tap6 0 sutel_ladder_decap
-RTIE6 tap6 xq.in6 1e12
+RTIE6 xq.ref6 xq.in6 1e12
 VTAP7 tap7_source 0 1.1
 RTAP7 tap7_source tap7 2.5k
 XDC7 tap7 0 sutel_ladder_decap
-RTIE7 tap7 xq.in7 1e12
+RTIE7 xq.ref7 xq.in7 1e12
 VTAP8 tap8_source 0 1.1
 RTAP8 tap8_source tap8 2.5k
 XDC8 tap8 0 sutel_ladder_decap
-RTIE8 tap8 xq.in8 1e12
+RTIE8 xq.ref8 xq.in8 1e12
 VTAP9 tap9_source 0 1.1
 RTAP9 tap9_source tap9 2.5k
 XDC9 tap9 0 sutel_ladder_decap
-RTIE9 tap9 xq.in9 1e12
+RTIE9 xq.ref9 xq.in9 1e12
 VTAP10 tap10_source 0 1.1
 RTAP10 tap10_source tap10 2.5k
 XDC10 tap10 0 sutel_ladder_decap
-RTIE10 tap10 xq.in10 1e12
+RTIE10 xq.ref10 xq.in10 1e12
 VTAP11 tap11_source 0 1.1
 RTAP11 tap11_source tap11 2.5k
 XDC11 tap11 0 sutel_ladder_decap
-RTIE11 tap11 xq.in11 1e12
+RTIE11 xq.ref11 xq.in11 1e12
 VTAP12 tap12_source 0 1.1
 RTAP12 tap12_source tap12 2.5k
 XDC12 tap12 0 sutel_ladder_decap
-RTIE12 tap12 xq.in12 1e12
+RTIE12 xq.ref12 xq.in12 1e12
 VTAP13 tap13_source 0 1.1
 RTAP13 tap13_source tap13 2.5k
 XDC13 tap13 0 sutel_ladder_decap
-RTIE13 tap13 xq.in13 1e12
+RTIE13 xq.ref13 xq.in13 1e12
 VTAP14 tap14_source 0 1.1
 RTAP14 tap14_source tap14 2.5k
 XDC14 tap14 0 sutel_ladder_decap
-RTIE14 tap14 xq.in14 1e12
+RTIE14 xq.ref14 xq.in14 1e12
 VTAP15 tap15_source 0 1.1
 RTAP15 tap15_source tap15 2.5k
 XDC15 tap15 0 sutel_ladder_decap
-RTIE15 tap15 xq.in15 1e12
+RTIE15 xq.ref15 xq.in15 1e12
 
 * resolution nudge on comparator 8, off until the late cases
 * A positive current drains OUTA and pushes the comparator toward one.

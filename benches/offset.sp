@@ -24,8 +24,9 @@ VREFH refh 0 1.3
 XLADDER refh refl tap1 tap2 tap3 tap4 tap5 tap6 tap7 ref tap9 tap10 tap11 tap12 tap13 tap14 tap15 0
 + sutel_ladder
 XWREF ref 0 sutel_wire_tap
+XISOREF ref refk 0 sutel_quantizer_isolation
 
-XDUT vdd 0 clk ink ref t tb sutel_comparator
+XDUT vdd 0 clk ink refk t tb sutel_comparator
 
 * T rail and its three ROM gates
 XWT t 0 sutel_wire_rail

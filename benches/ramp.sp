@@ -8,8 +8,8 @@
 .save v(clk) v(d0) v(d1) v(d2) v(d3)
 + v(xch.xq.in1) v(xch.xq.in2) v(xch.xq.in3) v(xch.xq.in4) v(xch.xq.in5) v(xch.xq.in6) v(xch.xq.in7)
 + v(xch.xq.in8) v(xch.xq.in9) v(xch.xq.in10) v(xch.xq.in11) v(xch.xq.in12) v(xch.xq.in13) v(xch.xq.in14)
-+ v(xch.xq.in15) v(xch.tap1) v(xch.tap2) v(xch.tap3) v(xch.tap4) v(xch.tap5) v(xch.tap6) v(xch.tap7)
-+ v(xch.tap8) v(xch.tap9) v(xch.tap10) v(xch.tap11) v(xch.tap12) v(xch.tap13) v(xch.tap14) v(xch.tap15)
++ v(xch.xq.in15) v(xch.xq.ref1) v(xch.xq.ref2) v(xch.xq.ref3) v(xch.xq.ref4) v(xch.xq.ref5) v(xch.xq.ref6) v(xch.xq.ref7)
++ v(xch.xq.ref8) v(xch.xq.ref9) v(xch.xq.ref10) v(xch.xq.ref11) v(xch.xq.ref12) v(xch.xq.ref13) v(xch.xq.ref14) v(xch.xq.ref15)
 + v(xch.vout)
 .tran 1n 141.25u 0 20n
 

@@ -49,7 +49,7 @@ def main():
     # decision has split the outputs.
     kicks = []
     for index in range(1, 16):
-        difference = raw[f"v(xch.xq.in{index})"] - raw[f"v(xch.tap{index})"]
+        difference = raw[f"v(xch.xq.in{index})"] - raw[f"v(xch.xq.ref{index})"]
         for edge in edges[:-1]:
             before = np.interp(edge - 0.05e-9, time, difference)
             if abs(before) > NEAR_LSB * LADDER_LSB:

@@ -50,8 +50,9 @@ last column names the bench, row or run that now covers it.
      - Fifteen kicks of 10 to 15 fC on a shared 1 pF VOUT move every threshold by 4 to
        8 LSB.
      - serious
-     - Each comparator's IN is fed through its own 50 kOhm res_high_po onto 1 pF of MIM,
-       and every tap carries 1 pF, so the kick is common mode.
+     - Each comparator's IN and REF are fed through their own 50 kOhm res_high_po onto
+       1 pF of MIM, and every tap also carries 1 pF, so both gates dip alike and the kick
+       is common mode.
      - ramp bench (rows ramp_codes, ramp_kick); model_agreement, once the model exists
    * - 6
      - LE rising with the clock opens the latches onto precharged bit lines, so D reads

@@ -4,9 +4,9 @@
 .include sutel_latch.spice
 .include sutel_wires.spice
 
-* input isolation of one comparator
-* 50 kOhm into 1 pF: the kick recovers in 50 ns, far slower than a 1 ns decision, so it
-* stays common mode with the 1 pF tap capacitor on REF
+* isolation of one comparator input
+* 50 kOhm into 1 pF: the kick recovers in 50 ns, far slower than a 1 ns decision. IN and REF
+* each get one, so both gates dip alike whatever drives them.
 .subckt sutel_quantizer_isolation IN INK VSS
 XR IN INK VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XC INK VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -31,23 +31,38 @@ XI12 IN IN12 VSS sutel_quantizer_isolation
 XI13 IN IN13 VSS sutel_quantizer_isolation
 XI14 IN IN14 VSS sutel_quantizer_isolation
 XI15 IN IN15 VSS sutel_quantizer_isolation
+XR1 TAP1 REF1 VSS sutel_quantizer_isolation
+XR2 TAP2 REF2 VSS sutel_quantizer_isolation
+XR3 TAP3 REF3 VSS sutel_quantizer_isolation
+XR4 TAP4 REF4 VSS sutel_quantizer_isolation
+XR5 TAP5 REF5 VSS sutel_quantizer_isolation
+XR6 TAP6 REF6 VSS sutel_quantizer_isolation
+XR7 TAP7 REF7 VSS sutel_quantizer_isolation
+XR8 TAP8 REF8 VSS sutel_quantizer_isolation
+XR9 TAP9 REF9 VSS sutel_quantizer_isolation
+XR10 TAP10 REF10 VSS sutel_quantizer_isolation
+XR11 TAP11 REF11 VSS sutel_quantizer_isolation
+XR12 TAP12 REF12 VSS sutel_quantizer_isolation
+XR13 TAP13 REF13 VSS sutel_quantizer_isolation
+XR14 TAP14 REF14 VSS sutel_quantizer_isolation
+XR15 TAP15 REF15 VSS sutel_quantizer_isolation
 
 * comparators
-XC1 VDD VSS CLK IN1 TAP1 T1 TB1 sutel_comparator
-XC2 VDD VSS CLK IN2 TAP2 T2 TB2 sutel_comparator
-XC3 VDD VSS CLK IN3 TAP3 T3 TB3 sutel_comparator
-XC4 VDD VSS CLK IN4 TAP4 T4 TB4 sutel_comparator
-XC5 VDD VSS CLK IN5 TAP5 T5 TB5 sutel_comparator
-XC6 VDD VSS CLK IN6 TAP6 T6 TB6 sutel_comparator
-XC7 VDD VSS CLK IN7 TAP7 T7 TB7 sutel_comparator
-XC8 VDD VSS CLK IN8 TAP8 T8 TB8 sutel_comparator
-XC9 VDD VSS CLK IN9 TAP9 T9 TB9 sutel_comparator
-XC10 VDD VSS CLK IN10 TAP10 T10 TB10 sutel_comparator
-XC11 VDD VSS CLK IN11 TAP11 T11 TB11 sutel_comparator
-XC12 VDD VSS CLK IN12 TAP12 T12 TB12 sutel_comparator
-XC13 VDD VSS CLK IN13 TAP13 T13 TB13 sutel_comparator
-XC14 VDD VSS CLK IN14 TAP14 T14 TB14 sutel_comparator
-XC15 VDD VSS CLK IN15 TAP15 T15 TB15 sutel_comparator
+XC1 VDD VSS CLK IN1 REF1 T1 TB1 sutel_comparator
+XC2 VDD VSS CLK IN2 REF2 T2 TB2 sutel_comparator
+XC3 VDD VSS CLK IN3 REF3 T3 TB3 sutel_comparator
+XC4 VDD VSS CLK IN4 REF4 T4 TB4 sutel_comparator
+XC5 VDD VSS CLK IN5 REF5 T5 TB5 sutel_comparator
+XC6 VDD VSS CLK IN6 REF6 T6 TB6 sutel_comparator
+XC7 VDD VSS CLK IN7 REF7 T7 TB7 sutel_comparator
+XC8 VDD VSS CLK IN8 REF8 T8 TB8 sutel_comparator
+XC9 VDD VSS CLK IN9 REF9 T9 TB9 sutel_comparator
+XC10 VDD VSS CLK IN10 REF10 T10 TB10 sutel_comparator
+XC11 VDD VSS CLK IN11 REF11 T11 TB11 sutel_comparator
+XC12 VDD VSS CLK IN12 REF12 T12 TB12 sutel_comparator
+XC13 VDD VSS CLK IN13 REF13 T13 TB13 sutel_comparator
+XC14 VDD VSS CLK IN14 REF14 T14 TB14 sutel_comparator
+XC15 VDD VSS CLK IN15 REF15 T15 TB15 sutel_comparator
 
 * encoder
 XROM VDD VSS CLK T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15

@@ -14,7 +14,7 @@ metastable comparator, and four latches hold the code until the next conversion.
 ```
  INP --R1--+--4R1-- VREF                VREFH --+
            |+                                   R   TAP15 -> cmp15 -> T15,TB15 --+
-          OTA ---- VOUT --> 50k/1p --> IN of each comparator          ...         +--> ROM: 16 lines --> BL0..3 --> latches --> D0..D3
+          OTA ---- VOUT --> 50k/1p --> IN of each comparator (REF: TAPk --> 50k/1p) +--> ROM: 16 lines --> BL0..3 --> latches --> D0..D3
            |-                                   R   TAP1  -> cmp1  -> T1,TB1  ---+        ^ EVAL, LE
  INN --R1--+--4R1-- VOUT                VREF  --+                                         |
  CLK ---------------------------------------------> comparators, replica comparator --> clock phases in the ROM
@@ -89,7 +89,7 @@ own rows.
 | meta | quantizer, each comparator in turn with IN and REF on one node, and two cases that resolve during EVAL | code_error_lsb, lines, split_mv, t_level_v, late_* |
 | stb | difference amplifier loaded by the comparator array, CLK held low and high | pm_deg, gbw_mhz, dc_loop_gain_db |
 | startup | bias and amplifier with VDD ramped from 0 V in 10 us | bias_ua |
-| offset | one comparator with its isolation and the ladder, trip point by bisection | offset_mv |
+| offset | one comparator with its isolation on IN and REF and the ladder, trip point by bisection | offset_mv |
 | power | channel at mid-scale over 10 conversions | total_uw |
 
 The planted fault tests/faults/rom_gating_reference.patch removes the T(L-1) device of
@@ -107,7 +107,7 @@ find a pattern with no line or two lines.
 | Comparator | spice/sutel_comparator.spice | StrongARM, three equal inverters on each output, T and TB from one side, copies of their loads on the other |
 | ROM | spice/sutel_rom.spice | sixteen select lines, word lines, four bit lines with keepers, replica comparator and clock phases |
 | Output latch | spice/sutel_latch.spice | level-sensitive latch with a low input threshold for the bit lines' reduced high level |
-| Quantizer | spice/sutel_quantizer.spice | fifteen comparators with their 50 kOhm, 1 pF input isolation, the ROM and four latches |
+| Quantizer | spice/sutel_quantizer.spice | fifteen comparators with 50 kOhm, 1 pF isolation on IN and on REF, the ROM and four latches |
 | Channel | spice/sutel_channel.spice | difference amplifier, ladder and quantizer |
 | Wire loads | spice/sutel_wires.spice | estimated wire capacitance, placed by each parent |
 

@@ -80,7 +80,11 @@ number inside an `alter` vector is read as a subtraction unless it is in parenth
 node, so comparators far from their threshold see up to 0.5 LSB of differential kick.
 That kick cannot move their decision. The ramp bench now reports the kick only for
 comparators within 1 LSB of their threshold, over the 0.8 ns integration window
-(0.074 LSB at tt).
+(0.074 LSB at tt). The first run at every corner still gave 0.137 LSB at ff_cold and
+0.119 LSB at fs_hot against the 0.1 LSB budget, because the tap recovers through the
+ladder faster than IN through its 50 kOhm. REF now has the same 50 kOhm and 1 pF isolation
+as IN: a ten-conversion ramp at ff_cold went from 0.129 to 0.080 LSB, and the offset sigma
+at tt from 2.68 to 2.29 mV.
 
 ## Front end
 
