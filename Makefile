@@ -6,7 +6,7 @@ BENCH ?= ramp
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.deps
 
-.PHONY: deps test ramp sim signoff pending stimulus tables clean
+.PHONY: deps test ramp sim signoff pending stimulus tables generated clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -46,6 +46,10 @@ stimulus:
 tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
+
+# rebuild every generated file and fail if one differs from its committed copy
+generated: stimulus tables
+	git diff --exit-code -- benches/ramp_stimulus.inc benches/bubble_stimulus.inc sizing/tables
 
 clean:
 	rm -rf build

@@ -52,7 +52,33 @@ comparator resolves during EVAL. A replica comparator with full overdrive starts
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole sign-off run, `signoff run signoff/sutel.toml`, of
+the schematic at the five locked corners on 2026-12-22 (724 s of benches on 8 cores). No
+figure comes from an extracted layout yet, and the model is not built yet.
+
+| Row | Limit | tt | Worst of five corners |
+|---|---|---|---|
+| ramp_codes: distinct codes of the -5 % to +105 % ramp | at least 16 | 16 | 16 |
+| ramp_monotonic: steps where the code falls | 0 | 0 | 0 |
+| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (t3 to t11, ss_hot) |
+| bubble_lines: lines selected, 16 codes and 40 bubble patterns | exactly 1 | 1 | 1 |
+| bubble_error: code against the count of ones | at most 1 LSB | 1 LSB | 1 LSB |
+| meta_error: one comparator tied, others beside its threshold | at most 1 LSB | 0 | 0 |
+| meta_lines | exactly 1 | 1 | 1 |
+| meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.31 mV | 3.0 mV (fs_hot) |
+| phase_margin, CLK low and high | at least 55 deg | 65.6 deg | 62.1 deg (ff_cold) |
+| bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
+| offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.29 mV | 2.57 mV (ss_hot) |
+| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 71.8 uW | tt only |
+| sndr at 450 kHz (model) | at least 23 dB | not built | not built |
+| model_agreement on the fifteen transitions | at most 0.3 LSB | not built | not built |
+
+The project adds rows of its own. D read 30 ns after CLK rise, just before CLK falls and
+5 ns after the next rise agreed in every conversion of the ramp and bubble benches at every
+corner. The differential kick at a comparator within 1 LSB of its threshold was 0.047 LSB at
+tt and 0.080 LSB at ff_cold (budget 0.1 LSB). A tied comparator nudged to resolve inside
+EVAL, toward one and toward zero, selected one line with zero code error at every corner.
+The planted gating fault was caught at every corner.
 
 ## Getting started
 
