@@ -6,11 +6,25 @@ that went in. Figures are from `signoff sim` runs of the schematic at tt unless 
 ## Simulation cost
 
 Ten channel conversions (`ramp.sp` stopped at 10.25 us) took 30 s of CPU at tt with
-`trtol=1` and a 20 ns step limit, about 320 time points a conversion. The benches were
-sized from that figure: the 141-step ramp is about 7 minutes at tt, which is over the
-5 CPU-minute target for one bench at one corner; the bubble bench (56 conversions) and the
-meta bench (17 one-conversion runs) take about 1.5 minutes each, the power bench 35 s,
-stb 7 s, startup 1.4 s and one offset sample 3.5 s.
+`trtol=1` and a 20 ns step limit, about 320 time points a conversion, almost all of them
+at the clock edges (a 100 ns step limit saved only 6 %). The benches were sized from that
+figure. In the whole sign-off run on 8 cores, with eight ngspice runs at once, each run
+took:
+
+| Bench | Wall time of one run |
+|---|---|
+| ramp (141 conversions) | 535 to 711 s |
+| bubble (56 conversions) | 194 to 274 s |
+| meta (17 one-conversion runs) | 82 to 137 s |
+| power (10 conversions, tt only) | 51 s |
+| stb | 5 to 13 s |
+| startup | under 2 s |
+| offset | about 3.5 s a sample |
+
+The ramp misses the 5 CPU-minute target for one bench at one corner, at about 9 minutes
+at tt on a busy machine (7 minutes alone). Its cost is the fifteen comparators and the ROM
+at every clock edge, and a looser `trtol` is not an option (see Benches below). The whole
+`signoff run` took 724 s for the rows and 300 s for the planted fault, about 17 minutes.
 
 ## Comparator and clock phases
 
