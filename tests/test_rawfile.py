@@ -1,8 +1,10 @@
 """Raw file reader tests."""
 
+import atexit
 import math
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -10,10 +12,26 @@ import pytest
 
 from sutel.rawfile import RawFileError, read_raw
 
-CASES = Path(__file__).parent / "cases"
+DECK = Path(__file__).parent / "cases" / "rc.sp"
 TAU = 1e-6
 CORNER_HZ = 1 / (2 * math.pi * TAU)
 FORMATS = ["binary", "ascii"]
+
+
+def write_cases():
+    """Run the RC deck once and return the folder that holds its six raw files."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RuntimeError("ngspice is needed to write the RC raw files")
+    folder = Path(tempfile.mkdtemp(prefix="sutel_rc_"))
+    atexit.register(shutil.rmtree, folder, True)
+    shutil.copy(DECK, folder)
+    print(f"writing RC raw files in {folder}")
+    subprocess.run([ngspice, "-b", DECK.name], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder
+
+
+CASES = write_cases()
 
 
 def copy_with(tmp_path, name, edit):
@@ -86,16 +104,10 @@ def test_first_of_two_plots(form):
         assert np.array_equal(both[name], alone[name])
 
 
-def test_fresh_ngspice_output_matches_cases(tmp_path):
-    ngspice = shutil.which("ngspice") or "/usr/local/bin/ngspice"
-    assert Path(ngspice).exists(), "ngspice is needed to regenerate the RC case files"
-    shutil.copy(CASES / "rc.sp", tmp_path)
-    subprocess.run([ngspice, "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
-
-    for form in FORMATS:
-        fresh = read_raw(tmp_path / f"rc_tran_{form}.raw")
-        kept = read_raw(CASES / f"rc_tran_{form}.raw")
-        assert np.allclose(fresh["v(out)"], kept["v(out)"], rtol=1e-9)
+def test_deck_writes_every_case():
+    for kind in ("tran", "ac", "two_plots"):
+        for form in FORMATS:
+            assert (CASES / f"rc_{kind}_{form}.raw").stat().st_size > 0
 
 
 # Truncated files

@@ -1,10 +1,9 @@
 # Test cases
 
-The raw files in this folder are generated. ngspice-45 wrote all six of them from the RC deck `rc.sp` (1 kOhm, 1 nF, so the time constant is 1 us and the corner is 159.15 kHz). To regenerate them, run this from this folder:
-
-```
-ngspice -b rc.sp
-```
+`rc.sp` is the RC deck behind the raw file tests (1 kOhm, 1 nF, so the time constant is
+1 us and the corner is 159.15 kHz). tests/test_rawfile.py runs it once with ngspice in a
+temporary folder at the start of the test session, so no waveform is kept here. The deck
+writes six files:
 
 | File | Format | Plots |
 |---|---|---|
@@ -15,4 +14,7 @@ ngspice -b rc.sp
 | rc_two_plots_binary.raw | binary | transient, then AC |
 | rc_two_plots_ascii.raw | ASCII | transient, then AC |
 
-The step starts at time zero from an uncharged capacitor (`uic`), so `v(out)` is 1 - exp(-1) at 1 us, and the AC magnitude of `v(out)` is 1/sqrt(2) at the corner. The truncated and garbled copies used by tests/test_rawfile.py are made from these files in a temporary folder at test time and are not kept here.
+The step starts at time zero from an uncharged capacitor (`uic`), so `v(out)` is
+1 - exp(-1) at 1 us, and the AC magnitude of `v(out)` is 1/sqrt(2) at the corner. The
+truncated and garbled copies are made from these files in the same way, and a test fails
+if ngspice cannot write them.
