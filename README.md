@@ -25,8 +25,8 @@ code k covers inputs from k to k + 1 LSB.
 
 ## The bubble-tolerant encoder
 
-A two-input NAND transition detector turns a bubble into two selected ROM lines (lines 10
-and 13 together read as 15, or 8 with a binary ROM). In SUTEL each of the sixteen select
+A two-input NAND transition detector feeding a binary ROM turns a bubble into two selected
+lines, so that lines 10 and 13 together read as 8. In SUTEL each of the sixteen select
 lines is a precharged node pulled down through a stack that implements
 
     t(L) . /t(L+1) . /t(L+2) . (t(L-1) + t(L-2))
@@ -35,8 +35,8 @@ with three series NMOS, a parallel pair, an interlock from each neighbouring sel
 and an EVAL foot. Exactly one line fires for every thermometer code and for each of the 40
 patterns with one or two zeros under the top one, within 1 LSB of the count of ones. T
 and TB come from one StrongARM output through one inverter chain, so a metastable
-comparator is seen as one level, and the interlocks let whichever neighbour fires first hold the other off when a
-comparator resolves during EVAL. A replica comparator with full overdrive starts EVAL
+comparator is seen as one level. The interlocks let whichever neighbour fires first hold
+the other off when a comparator resolves during EVAL. A replica comparator with full overdrive starts EVAL
 0.65 ns after the clock crosses mid-rail, and LE rises when EVAL ends.
 
 ## Ports
