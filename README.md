@@ -23,33 +23,6 @@ metastable comparator, and four latches hold the code until the next conversion.
 VOUT = VREF + 4 (INP - INN). One LSB is 6.25 mV at the input and 25 mV at the ladder, and
 code k covers inputs from k to k + 1 LSB.
 
-## The bubble-tolerant encoder
-
-A two-input NAND transition detector feeding a binary ROM turns a bubble into two selected
-lines, so that lines 10 and 13 together read as 8. In SUTEL each of the sixteen select
-lines is a precharged node pulled down through a stack that implements
-
-    t(L) . /t(L+1) . /t(L+2) . (t(L-1) + t(L-2))
-
-with three series NMOS, a parallel pair, an interlock from each neighbouring select node
-and an EVAL foot. Exactly one line fires for every thermometer code and for each of the 40
-patterns with one or two zeros under the top one, within 1 LSB of the count of ones. T
-and TB come from one StrongARM output through one inverter chain, so a metastable
-comparator is seen as one level. The interlocks let whichever neighbour fires first hold
-the other off when a comparator resolves during EVAL. A replica comparator with full overdrive starts EVAL
-0.65 ns after the clock crosses mid-rail, and LE rises when EVAL ends.
-
-## Ports
-
-| Port | Direction | Range | Use |
-|---|---|---|---|
-| VDD, VSS | supply | 1.7 to 1.9 V, -40 to 105 C | one supply |
-| INP, INN | input | 0 to 100 mV differential, 0 to 50 mV common mode | shunt terminals |
-| VREF | input | 0.9 V | amplifier reference and ladder bottom |
-| VREFH | input | VREF + 0.400 V | ladder top |
-| CLK | input | 1 MHz, 50 % duty, 1 ns edges | sample clock |
-| D0 to D3 | output | CMOS | code of the sample taken at the last CLK rise, valid from CLK rise + 30 ns to the next CLK rise + 5 ns |
-
 ## Results
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/sutel.toml`, of
@@ -79,6 +52,33 @@ corner. The differential kick at a comparator within 1 LSB of its threshold was 
 tt and 0.080 LSB at ff_cold (budget 0.1 LSB). A tied comparator nudged to resolve inside
 EVAL, toward one and toward zero, selected one line with zero code error at every corner.
 The planted gating fault was caught at every corner.
+
+## The bubble-tolerant encoder
+
+A two-input NAND transition detector feeding a binary ROM turns a bubble into two selected
+lines, so that lines 10 and 13 together read as 8. In SUTEL each of the sixteen select
+lines is a precharged node pulled down through a stack that implements
+
+    t(L) . /t(L+1) . /t(L+2) . (t(L-1) + t(L-2))
+
+with three series NMOS, a parallel pair, an interlock from each neighbouring select node
+and an EVAL foot. Exactly one line fires for every thermometer code and for each of the 40
+patterns with one or two zeros under the top one, within 1 LSB of the count of ones. T
+and TB come from one StrongARM output through one inverter chain, so a metastable
+comparator is seen as one level. The interlocks let whichever neighbour fires first hold
+the other off when a comparator resolves during EVAL. A replica comparator with full overdrive starts EVAL
+0.65 ns after the clock crosses mid-rail, and LE rises when EVAL ends.
+
+## Ports
+
+| Port | Direction | Range | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V, -40 to 105 C | one supply |
+| INP, INN | input | 0 to 100 mV differential, 0 to 50 mV common mode | shunt terminals |
+| VREF | input | 0.9 V | amplifier reference and ladder bottom |
+| VREFH | input | VREF + 0.400 V | ladder top |
+| CLK | input | 1 MHz, 50 % duty, 1 ns edges | sample clock |
+| D0 to D3 | output | CMOS | code of the sample taken at the last CLK rise, valid from CLK rise + 30 ns to the next CLK rise + 5 ns |
 
 ## Getting started
 
