@@ -25,6 +25,8 @@ The ramp misses the 5 CPU-minute target for one bench at one corner, at about 9 
 at tt on a busy machine (7 minutes alone). Its cost is the fifteen comparators and the ROM
 at every clock edge, and a looser `trtol` is not an option (see Benches below). The whole
 `signoff run` took 724 s for the rows and 300 s for the planted fault, about 17 minutes.
+The whole `bash .ci/run` on a clean clone, with an empty HOME, took 20 min 27 s, of which
+the sign-off was 1192 s.
 
 ## Comparator and clock phases
 
