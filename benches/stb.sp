@@ -32,6 +32,9 @@ XR2N1 MINUS N1 VSS sutel_frontend_unit
 XR2N2 N1 N2 VSS sutel_frontend_unit
 XR2N3 N2 N3 VSS sutel_frontend_unit
 XR2N4 N3 OUT VSS sutel_frontend_unit
+XWP PLUS VSS sutel_wire_amplifier
+XWM MINUS VSS sutel_wire_amplifier
+XWB VBP VSS sutel_wire_amplifier
 
 * loop probe: voltage injection in series, current injection at OUT
 VPROBE OUT OTAOUT dc 0 ac 1

@@ -94,9 +94,10 @@ last column names the bench, row or run that now covers it.
        lags about 70 mV on rising half-cycles and SNDR collapses, but no bench shows it.
      - serious
      - Fixed in the circuit: the second stage sources 18.8 to 37.7 uA over the corners. A
-       450 kHz transient of the front end with the quantizer load showed 2.5 to 5 mV of
-       residual error after the loop delay at tt, ss_hot and sf_cold. The model's slew
-       term is not built yet.
+       450 kHz transient of the front end with the quantizer load, run once outside CI
+       before REF was isolated, showed 2.5 to 5 mV of residual error after the loop delay
+       at tt, ss_hot and sf_cold. No bench in CI repeats it, and the model's slew term is
+       not built yet.
      - sndr row, listed in signoff/pending until the model exists
    * - 12
      - Benches that read D just before CLK falls would pass a latch that loses its code

@@ -7,12 +7,13 @@ XM1 DP IN  TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 XM2 DN REF TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * clocked tail
-* W 4: input pair integrates in about 0.3 ns at the lowest common mode
+* W 4: a 3 mV decision is complete 0.34 ns after CLK crosses mid-rail at tt and 1.1 V common mode
 XM0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
 * L 0.3 keeps latch mismatch small once divided by the input pair's gain. The bare pair's
-* tau is 31.5 ps at tt and 77 ps at sf_cold (delay tables); loaded here it is about 73 ps at tt.
+* tau is 31.5 ps at tt and 77 ps at sf_cold (delay tables); loaded here it is about 85 ps at tt
+* (comparator 8 tied in the quantizer).
 XM3 OUTA OUTB DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 OUTB OUTA DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5 OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,6 +35,7 @@ XM13 TDI OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XM14 TDI OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TB from T's first inverter, and T from TB
+* same size as the first inverters, so every stage of both chains is alike
 XM15 TB TI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM16 TB TI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM24 T TB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

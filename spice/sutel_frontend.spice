@@ -1,6 +1,7 @@
 * SUTEL difference amplifier
 .include sutel_bias.spice
 .include sutel_ota.spice
+.include sutel_wires.spice
 
 * one 50 kOhm segment, the only resistor of the gain network
 .subckt sutel_frontend_unit A B VSS
@@ -26,4 +27,9 @@ XR2N1 MINUS N1 VSS sutel_frontend_unit
 XR2N2 N1 N2 VSS sutel_frontend_unit
 XR2N3 N2 N3 VSS sutel_frontend_unit
 XR2N4 N3 OUT VSS sutel_frontend_unit
+
+* wire loads
+XWP PLUS VSS sutel_wire_amplifier
+XWM MINUS VSS sutel_wire_amplifier
+XWB VBP VSS sutel_wire_amplifier
 .ends sutel_frontend

@@ -2,8 +2,8 @@
 .subckt sutel_latch VDD VSS BL LE D
 
 * bit-line sense
-* Weak PMOS over a strong NMOS puts the trip near 0.55 V, so a bit line drooped by a
-* half-on word line still reads as undischarged.
+* Weak PMOS over a strong NMOS puts the trip at 0.68 V at tt (DC sweep), so a bit line
+* drooped by a half-on word line still reads as undischarged.
 XMSN BIT BL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP BIT BL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -15,13 +15,16 @@ XMKN X WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=
 
 * word-line inverter
 * W 1 raises a word line loaded by up to four bit devices in about 100 ps
-* strong NMOS puts the trip near 0.7 V, below any charge-sharing droop on X
+* equal widths put the trip at 0.83 V at tt (DC sweep), below the 0.4 V charge-sharing
+* droop that X shows when its T device turns on
 XMWN WL X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP WL X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gating stack
 * W 1 L 0.15 T devices, W 0.42 L 0.3 TB devices: about 5 to 1 in W/L
-* T devices are strong and TB devices weak, so a comparator left at its mid level reads as one
+* T devices are strong and TB devices weak. A comparator still at its balance point when EVAL
+* starts was read as zero in every meta run (T near 0.4 to 0.9 V), and the interlocks settle a
+* decision that comes later.
 XMT X TL N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU1 N1 TBU1 N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMU2 N2 TBU2 N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -57,8 +60,8 @@ XM9 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decision detect
-* OBD is a load on OUTB equal to DONE's on OUTA, so the replica's outputs stay matched
-* The trip sits near 0.4 V, under the common-mode dip that both outputs share before regeneration.
+* OBD loads OUTB as DONE's inverter loads OUTA. The strong PMOS puts the trip at 0.97 V at tt
+* (DC sweep). With REF at VSS only OUTA falls, so DONE follows the decision itself.
 XM11 DONE OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM12 DONE OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM13 OBD OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -27,6 +27,11 @@ C1 A VSS 30f
 C1 A VSS 5f
 .ends sutel_wire_tap
 
+* resistor network to an amplifier input, or the bias line to the OTA, about 50 um
+.subckt sutel_wire_amplifier A VSS
+C1 A VSS 5f
+.ends sutel_wire_amplifier
+
 * latch output to the channel pin, about 50 um
 .subckt sutel_wire_output A VSS
 C1 A VSS 5f

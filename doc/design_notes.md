@@ -88,6 +88,12 @@ The nudge is 10 uA.
 comparator with 60 mV of overdrive resolved the wrong way, because the solver stepped
 across its regeneration. Every bench that clocks comparators sets `trtol=1`.
 
+**Comments that disagreed with the circuit.** Three comments gave inverter trips that a DC
+sweep at tt contradicts: the replica's decision detect trips at 0.97 V (written 0.4 V),
+the word-line inverter at 0.83 V (0.7 V) and the latch's bit-line sense at 0.68 V
+(0.55 V). The ROM's stack comment said that a balanced comparator reads as one, where every
+meta run read it as zero. Each comment now gives the measured value.
+
 **Control-language traps.** A node named `le` cannot be probed, because `le` is an
 operator. A vector substituted into a node name must be written `{$name}`. A negative
 number inside an `alter` vector is read as a subtraction unless it is in parentheses.
@@ -103,6 +109,11 @@ as IN: a ten-conversion ramp at ff_cold went from 0.129 to 0.080 LSB, and the of
 at tt from 2.68 to 2.29 mV.
 
 ## Front end
+
+**No wire loads in the front end.** The difference amplifier placed no estimated wire
+capacitance on its inner nets. It now puts 5 fF on each OTA input and on the bias line,
+from spice/sutel_wires.spice, and the stb bench repeats them. Phase margin moved from
+65.6 to 65.3 deg at tt and from 62.1 to 61.9 deg at ff_cold.
 
 **Bias diode on the wrong node.** VBP sat at 0 V and the reference ran at 20 uA. The
 diode-connected PMOS now sits on the N2 branch.
