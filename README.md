@@ -25,8 +25,9 @@ code k covers inputs from k to k + 1 LSB.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/sutel.toml`, of
-the schematic at the five locked corners on 2026-12-22 (724 s of benches on 8 cores). No
+Every figure below comes from the sign-off in one whole `bash .ci/run` on a clean clone
+(`signoff run signoff/sutel.toml`, 853 s of benches on 8 cores on 2026-12-22), on the
+schematic at the five locked corners. No
 figure comes from an extracted layout yet, and the model is not built yet.
 
 | Row | Limit | tt | Worst of five corners |
@@ -39,7 +40,7 @@ figure comes from an extracted layout yet, and the model is not built yet.
 | meta_error: one comparator tied, others beside its threshold | at most 1 LSB | 0 | 0 |
 | meta_lines | exactly 1 | 1 | 1 |
 | meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.31 mV | 3.0 mV (fs_hot) |
-| phase_margin, CLK low and high | at least 55 deg | 65.6 deg | 62.1 deg (ff_cold) |
+| phase_margin, CLK low and high | at least 55 deg | 65.3 deg | 61.9 deg (ff_cold) |
 | bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
 | offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.29 mV | 2.57 mV (ss_hot) |
 | power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 71.8 uW | tt only |

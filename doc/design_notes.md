@@ -26,7 +26,8 @@ at tt on a busy machine (7 minutes alone). Its cost is the fifteen comparators a
 at every clock edge, and a looser `trtol` is not an option (see Benches below). The whole
 `signoff run` took 724 s for the rows and 300 s for the planted fault, about 17 minutes.
 The whole `bash .ci/run` on a clean clone, with an empty HOME, took 20 min 27 s, of which
-the sign-off was 1192 s.
+the sign-off was 1192 s. After the front end gained its wire loads it took 19 min 37 s
+(853 s for the rows and 286 s for the planted fault).
 
 ## Comparator and clock phases
 
