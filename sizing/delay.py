@@ -18,6 +18,9 @@ STAGES = 4
 FANOUT = 4
 LATCH = (1.0, 2.0)
 LATCH_LOAD = 5e-15
+SENSE_N = 0.42
+SENSE_P = 1.0
+RAIL_DRIVER = (0.5, 1.0)
 FIT_WINDOW = (2e-3, 40e-3)
 HEADER = ("circuit", "wn_um", "wp_um", "l_um", "load", "metric", "value")
 
@@ -55,8 +58,24 @@ def build_deck(corner):
               "ikick la lb pulse(0 1u 20p 1p 1p 1p 10n)",
               f".nodeset v(la)={vdd / 2:g} v(lb)={vdd / 2:g}"]
 
+    # second pair with the comparator's split sense on both sides
+    # Each side is an inverter whose PMOS source is the other output, loaded by a rail driver.
+    lines += inverter("sa", "sb", "sa", 1, wn, wp)
+    lines += inverter("sb", "sa", "sb", 1, wn, wp)
+    lines += [mos("xsna", "ssa", "sa", "0", "0", "nfet_01v8", SENSE_N, LENGTH),
+              mos("xspa", "ssa", "sa", "sb", "vdd", "pfet_01v8", SENSE_P, LENGTH),
+              mos("xsnb", "ssb", "sb", "0", "0", "nfet_01v8", SENSE_N, LENGTH),
+              mos("xspb", "ssb", "sb", "sa", "vdd", "pfet_01v8", SENSE_P, LENGTH)]
+    lines += inverter("ra", "ssa", "rta", 1, *RAIL_DRIVER)
+    lines += inverter("rb", "ssb", "rtb", 1, *RAIL_DRIVER)
+    lines += [f"csa sa 0 {LATCH_LOAD:g}",
+              f"csb sb 0 {LATCH_LOAD:g}",
+              "iksense sa sb pulse(0 1u 20p 1p 1p 1p 10n)",
+              f".nodeset v(sa)={vdd / 2:g} v(sb)={vdd / 2:g}"]
+
     nodes = ["v(in)"] + [f"v(c{size}_{stage})" for size in INVERTERS
-                         for stage in (1, 2)] + ["v(la)", "v(lb)"]
+                         for stage in (1, 2)] + ["v(la)", "v(lb)", "v(sa)",
+                                                 "v(sb)", "v(ssa)", "v(ssb)"]
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -111,6 +130,20 @@ def latch_tau(time_axis, data, vdd):
     return 1.0 / slope, middle, resolve
 
 
+def split_sense(time_axis, data, vdd):
+    sense = np.array(data["v(ssa)"])
+    other = np.array(data["v(ssb)"])
+    split = np.abs(np.array(data["v(sa)"]) - np.array(data["v(sb)"]))
+
+    # both senses low at balance, and the losing side never rises
+    if max(sense[0], other[0]) > 0.1 * vdd:
+        raise RuntimeError("split sense is not low at the balance point "
+                           f"({sense[0]:.3g} V, {other[0]:.3g} V)")
+    committed = crossing(time_axis, split, vdd / 2, True)
+    rise = crossing(time_axis, sense, vdd / 2, True)
+    return rise - committed, max(sense[0], other[0]), float(np.max(other))
+
+
 def characterize(corner, folder):
     print(f"delay: {corner} started", flush=True)
     workspace = os.path.join(folder, corner)
@@ -136,10 +169,18 @@ def characterize(corner, folder):
         rows.append(("latch_pair", f"{LATCH[0]:g}", f"{LATCH[1]:g}",
                      f"{LENGTH:g}", load, metric, value))
 
+    delay, balance, losing = split_sense(time_axis, data, vdd)
+    for metric, value in (("delay_after_split_s", f"{delay:.4e}"),
+                          ("balance_v", f"{balance:.4f}"),
+                          ("losing_side_peak_v", f"{losing:.4f}")):
+        rows.append(("split_sense", f"{SENSE_N:g}", f"{SENSE_P:g}",
+                     f"{LENGTH:g}", "rail_driver", metric, value))
+
     path = write_csv(f"delay_{corner}.csv", "delay.py", HEADER, rows)
     fo4 = float(rows[2][6])
     print(f"delay: wrote {os.path.relpath(path)} (FO4 {fo4 * 1e12:.1f} ps, "
-          f"tau {tau * 1e12:.1f} ps)", flush=True)
+          f"tau {tau * 1e12:.1f} ps, split sense {delay * 1e12:.1f} ps after "
+          f"the split reaches VDD/2)", flush=True)
 
 
 def main():

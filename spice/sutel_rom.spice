@@ -1,13 +1,14 @@
 * SUTEL bubble-tolerant ROM
 * Line L fires for t(L) . /t(L+1) . /t(L+2) . (t(L-1) + t(L-2)), with t below 1 held at one and
-* t above 15 held at zero. Gates on those constants are tied to VDD so every line cell is the same.
+* t above 15 held at zero. Gates on those constants, and interlocks below line 0, are tied to
+* VDD so every line cell is the same.
 
 * one select line
-.subckt sutel_rom_line VDD VSS PRE EVAL X WL TL TBU1 TBU2 TD1 TD2 XU XD
+.subckt sutel_rom_line VDD VSS PRE EVAL X WL TL TBU1 TBU2 TD1 TD2 XD1 XD2 XD3
 
 * precharge and full keeper
 * W 0.84 precharge restores 15 fF within the 490 ns low phase; L 1 keepers are weak enough
-* for a 1 um stack to win and strong enough to hold a node against leakage
+* for the stack to win and strong enough to hold a node against leakage
 * The keeper also holds X low after EVAL ends, because the word line must stay up until CLK falls.
 XMP X PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMKP X WL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -15,31 +16,31 @@ XMKN X WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=
 
 * word-line inverter
 * W 1 raises a word line loaded by up to four bit devices in about 100 ps
-* equal widths put the trip at 0.83 V at tt (DC sweep), below the 0.4 V charge-sharing
-* droop that X shows when its T device turns on
+* equal widths put the trip at 0.83 V at tt (DC sweep), above the charge-sharing droop
+* that X shows when a device of its stack turns on
 XMWN WL X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWP WL X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gating stack
-* W 1 L 0.15 T devices, W 0.42 L 0.3 TB devices: about 5 to 1 in W/L
-* T devices are strong and TB devices weak. A comparator still at its balance point when EVAL
-* starts was read as zero in every meta run (T near 0.4 to 0.9 V), and the interlocks settle a
-* decision that comes later.
-XMT X TL N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU1 N1 TBU1 N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMU2 N2 TBU2 N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gating stack, eight high on one diffusion strip
+* Every device is W 1 L 0.15. T and TB are clean rails, so the stack needs no ratio. Inner
+* nodes have no contacts (0.21 um of diffusion between gates), which keeps charge sharing small.
+XMT X TL N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMU1 N1 TBU1 N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMU2 N2 TBU2 N3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.105 pd=0.21 ps=0.21
 
-* parallel pair
-XMD1 N3 TD1 N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2 N3 TD2 N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* parallel pair, the strip split in two legs
+XMD1 N3 TD1 N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMD2 N3 TD2 N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.105 pd=0.21 ps=0.21
 
-* interlocks
-* Whichever neighbour falls first turns this line off, in both directions of a late decision.
-XMIU N4 XU N5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMID N5 XD N6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* interlocks from the three lines below
+* A comparator that turns to one late can only add a line 1 to 3 above one that has fired,
+* and that line's fallen select node holds the new line off.
+XMI1 N4 XD1 N5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMI2 N5 XD2 N6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMI3 N6 XD3 N7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.105 pd=0.21 ps=0.21
 
 * evaluation foot
-XME N6 EVAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME N7 EVAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.29 pd=0.21 ps=2.58
 .ends sutel_rom_line
 
 * replica comparator
@@ -154,22 +155,22 @@ XPR1 VDD VSS CLKI EVD PREB sutel_rom_nor
 XPR2 VDD VSS PREB PRE sutel_rom_inv
 
 * select lines
-XL0 VDD VSS PRE EVAL X0 WL0 VDD TB1 TB2 VDD VDD X1 VDD sutel_rom_line
-XL1 VDD VSS PRE EVAL X1 WL1 T1 TB2 TB3 VDD VDD X2 X0 sutel_rom_line
-XL2 VDD VSS PRE EVAL X2 WL2 T2 TB3 TB4 T1 VDD X3 X1 sutel_rom_line
-XL3 VDD VSS PRE EVAL X3 WL3 T3 TB4 TB5 T2 T1 X4 X2 sutel_rom_line
-XL4 VDD VSS PRE EVAL X4 WL4 T4 TB5 TB6 T3 T2 X5 X3 sutel_rom_line
-XL5 VDD VSS PRE EVAL X5 WL5 T5 TB6 TB7 T4 T3 X6 X4 sutel_rom_line
-XL6 VDD VSS PRE EVAL X6 WL6 T6 TB7 TB8 T5 T4 X7 X5 sutel_rom_line
-XL7 VDD VSS PRE EVAL X7 WL7 T7 TB8 TB9 T6 T5 X8 X6 sutel_rom_line
-XL8 VDD VSS PRE EVAL X8 WL8 T8 TB9 TB10 T7 T6 X9 X7 sutel_rom_line
-XL9 VDD VSS PRE EVAL X9 WL9 T9 TB10 TB11 T8 T7 X10 X8 sutel_rom_line
-XL10 VDD VSS PRE EVAL X10 WL10 T10 TB11 TB12 T9 T8 X11 X9 sutel_rom_line
-XL11 VDD VSS PRE EVAL X11 WL11 T11 TB12 TB13 T10 T9 X12 X10 sutel_rom_line
-XL12 VDD VSS PRE EVAL X12 WL12 T12 TB13 TB14 T11 T10 X13 X11 sutel_rom_line
-XL13 VDD VSS PRE EVAL X13 WL13 T13 TB14 TB15 T12 T11 X14 X12 sutel_rom_line
-XL14 VDD VSS PRE EVAL X14 WL14 T14 TB15 VDD T13 T12 X15 X13 sutel_rom_line
-XL15 VDD VSS PRE EVAL X15 WL15 T15 VDD VDD T14 T13 VDD X14 sutel_rom_line
+XL0 VDD VSS PRE EVAL X0 WL0 VDD TB1 TB2 VDD VDD VDD VDD VDD sutel_rom_line
+XL1 VDD VSS PRE EVAL X1 WL1 T1 TB2 TB3 VDD VDD X0 VDD VDD sutel_rom_line
+XL2 VDD VSS PRE EVAL X2 WL2 T2 TB3 TB4 T1 VDD X1 X0 VDD sutel_rom_line
+XL3 VDD VSS PRE EVAL X3 WL3 T3 TB4 TB5 T2 T1 X2 X1 X0 sutel_rom_line
+XL4 VDD VSS PRE EVAL X4 WL4 T4 TB5 TB6 T3 T2 X3 X2 X1 sutel_rom_line
+XL5 VDD VSS PRE EVAL X5 WL5 T5 TB6 TB7 T4 T3 X4 X3 X2 sutel_rom_line
+XL6 VDD VSS PRE EVAL X6 WL6 T6 TB7 TB8 T5 T4 X5 X4 X3 sutel_rom_line
+XL7 VDD VSS PRE EVAL X7 WL7 T7 TB8 TB9 T6 T5 X6 X5 X4 sutel_rom_line
+XL8 VDD VSS PRE EVAL X8 WL8 T8 TB9 TB10 T7 T6 X7 X6 X5 sutel_rom_line
+XL9 VDD VSS PRE EVAL X9 WL9 T9 TB10 TB11 T8 T7 X8 X7 X6 sutel_rom_line
+XL10 VDD VSS PRE EVAL X10 WL10 T10 TB11 TB12 T9 T8 X9 X8 X7 sutel_rom_line
+XL11 VDD VSS PRE EVAL X11 WL11 T11 TB12 TB13 T10 T9 X10 X9 X8 sutel_rom_line
+XL12 VDD VSS PRE EVAL X12 WL12 T12 TB13 TB14 T11 T10 X11 X10 X9 sutel_rom_line
+XL13 VDD VSS PRE EVAL X13 WL13 T13 TB14 TB15 T12 T11 X12 X11 X10 sutel_rom_line
+XL14 VDD VSS PRE EVAL X14 WL14 T14 TB15 VDD T13 T12 X13 X12 X11 sutel_rom_line
+XL15 VDD VSS PRE EVAL X15 WL15 T15 VDD VDD T14 T13 X14 X13 X12 sutel_rom_line
 
 * bit lines
 XBL0 VDD VSS PRE BL0 sutel_rom_bitline

@@ -53,10 +53,13 @@ Note that the pfet_01v8 model has a shoulder in weak and moderate inversion. Its
 |---|---|---|---|
 | fo4_inverter | 0.42, 0.84 and 0.84, 1.68 | an inverter four times as wide | rise_s, fall_s, mean_s |
 | latch_pair | 1, 2 | 5 fF per side | tau_s, balance_v, kick_to_half_vdd_s |
+| split_sense | 0.42, 1 | a rail driver (0.5, 1) | delay_after_split_s, balance_v, losing_side_peak_v |
 
 Every device has L = 0.15 um. The FO4 delay is taken from a chain of four inverters whose widths grow by four per stage. The first stage is driven by a 50 ps source edge, so the measured second stage sees a realistic FO4 edge at its input and a load whose output also switches. rise_s is the delay from the input crossing VDD/2 to the output rising through VDD/2, fall_s the same for the falling output, and mean_s their average.
 
 The latch pair is the regenerative core of a StrongARM comparator: two inverters between VDD and ground, cross-coupled, with a 5 fF capacitor on each output. The operating point starts the pair at its balance point (balance_v), and a 1 uA current pulse about 2 ps long is then pushed from one node into the other. kick_to_half_vdd_s is the time from the kick until the outputs differ by VDD/2.
+
+The split_sense rows describe the comparator's T sensing. A second latch pair, with the same 5 fF loads, carries on each side an inverter whose input is its own output and whose PMOS source is the other output, loaded by a rail driver as in the comparator. The PMOS conducts only once the other output exceeds this one by a threshold, so the sense stays low while both outputs sit at the balance point or fall together. delay_after_split_s is the time from the outputs' difference reaching VDD/2 to the winning side's sense crossing VDD/2. balance_v is the higher of the two senses at the balance point, and losing_side_peak_v is the highest level that the losing side's sense reaches. A plain inverter with its trip lowered to 0.4 V would need 8 ns at tt and 28 ns at ff_cold to rise, because its pull-up is limited to the NMOS subthreshold current.
 
 ### Measuring the regeneration time constant
 
