@@ -3,7 +3,8 @@ SUTEL design review
 
 The plan was reviewed before any circuit was drawn, by readings that had only the
 specification, the plan and the locked limits. A second reading of the plan added
-four cases (10 to 13). Each finding below was worked as a concrete failing case. The
+four cases (10 to 13), and a reading of the first cut's netlists and benches, with
+short quantizer runs, added seven more (14 to 20). Each finding below was worked as a concrete failing case. The
 last column names the bench, row or run that now covers it.
 
 .. list-table::
@@ -28,9 +29,9 @@ last column names the bench, row or run that now covers it.
      - T from one StrongARM output and TB from the other are equal at metastability, so
        at sf_cold both neighbouring lines fire and at fs_hot neither does.
      - serious
-     - TB and T both come from OUTA, through three equal inverters (OUTA, TI, TB, T).
-       OUTB drives the same three inverters, loaded by copies of TB's and T's ROM gates
-       and rail wire estimates, so the latch sees equal loads.
+     - TB and T both come from one sense stage (S, an inverter of OUTA whose PMOS source
+       is OUTB), through two inverters. The mirrored stage on OUTB drives copies of TB's
+       and T's ROM loads, so the StrongARM sees equal loads on both outputs.
      - meta bench (rows meta_lines, meta_error) at every corner
    * - 3
      - EVAL 15 to 80 ns after CLK lets a tied comparator leave balance (15 time constants,
@@ -44,7 +45,8 @@ last column names the bench, row or run that now covers it.
      - A comparator read as 1 resolves toward 0 during EVAL, so lines m and m-1 both fire
        and the code is 15.
      - serious
-     - Each line's stack carries interlocks from both neighbouring select nodes (see 10).
+     - Each line's stack carries interlocks from the select nodes of the three lines
+       below it (see 10 and 14).
      - meta bench late cases (rows meta_late_resolved, meta_late_lines, meta_late_error)
    * - 5
      - Fifteen kicks of 10 to 15 fC on a shared 1 pF VOUT move every threshold by 4 to
@@ -84,11 +86,12 @@ last column names the bench, row or run that now covers it.
      - The one-way interlock lets a comparator read as 0 and then resolving to 1 during
        EVAL select lines m-1 and m together, giving 15 for 7 or 8.
      - serious
-     - Fixed: line L is also gated by X(L-1), so whichever neighbour falls first blocks
-       the other. In this design a balanced comparator reads as 0 (T near 0.6 V), and T
-       passes the ROM's threshold only once the StrongARM has committed, so a reading of 1
-       cannot turn into 0.
-     - meta bench late case that resolves toward 1 (rows meta_late_*)
+     - First fixed by gating line L with X(L-1) as well, so that whichever neighbour
+       falls first blocks the other. The first cut also claimed that a reading of 1
+       cannot turn into 0. That claim is wrong: finding 14 shows a T that passes mid-rail
+       while the StrongARM is still balanced and a comparator that then decides 0. The
+       neighbour interlocks were replaced by the three downward ones of 14.
+     - meta bench late cases (rows meta_late_*); late bench (see 14)
    * - 11
      - A 450 kHz full-scale sine needs about 14 uA from the second stage; at 10 uA VOUT
        lags about 70 mV on rising half-cycles and SNDR collapses, but no bench shows it.
@@ -115,3 +118,71 @@ last column names the bench, row or run that now covers it.
        through the front end's measured output impedance, and its gain and offset from
        the front-end block; only the compared ramp uses the whole channel.
      - model_agreement row, listed in signoff/pending
+   * - 14
+     - A bubble pattern with comparators 1 to 6 and 7 at one, 9 to 15 at zero, and
+       comparator 8 within 10 uV of its threshold (tt and sf_cold). T8, taken from OUTA
+       through a mid-rail inverter, passes mid-rail 70 ps into EVAL while both outputs
+       fall together, so line 8 fires. Comparator 8 then decides 0, TB8 rises and line 6
+       fires too, because its interlocks looked only at lines 5 and 7. D reads 14 where
+       6 or 7 is right.
+     - serious
+     - T is sensed from the split between OUTA and OUTB, so it rises only once the
+       comparator has committed to 1 and a balanced comparator reads as a clean 0. Each
+       line is interlocked by X(L-1), X(L-2) and X(L-3). A comparator that decides 1
+       late can then only add a line 1 to 3 above one that has already fired, and that
+       line's fallen select node holds it off.
+     - late bench at every corner (rows review_lines and review_error for this pattern
+       with comparator 8 at 0, +-10 uV and +-100 uV; late_lines, late_error, late_order);
+       rows meta_t_falls and late_t_falls (no T falls through mid-rail inside EVAL);
+       ``make late-sweep`` over all 68 changes; planted fault
+       ``rom_interlocks_shorted``
+   * - 15
+     - The meta rows never hold a comparator at its mid level. At sf_cold EVAL starts
+       while a tied comparator's split is 0.01 to 0.02 mV and T is at 0 V, so
+       meta_error and meta_lines test a late decision. At ss, 1.7 V, -40 C the late case
+       toward zero never had T above 0.4 mV and still printed late_resolved = 1.
+     - serious
+     - The meta bench adds a held case, the tied comparator's OUTA and OUTB joined by a
+       bench element through EVAL. A late case counts as resolved only when T crosses
+       mid-rail inside EVAL (toward one) or the comparator commits to 0 inside EVAL
+       (toward zero).
+     - meta bench (rows meta_held_lines, meta_held_error, meta_late_resolved)
+   * - 16
+     - A low-trip inverter cannot take T from OUTA alone. With a 0.4 V trip its pull-up
+       is limited by the NMOS current at VGS = 0.4 V, and T needs 8 ns at tt and 28 ns at
+       ff_cold to reach mid-rail, after EVAL has ended.
+     - serious
+     - The split sense of 14 is used instead. Its delay after the split was put into the
+       delay tables first: 35 to 79 ps over the five corners, worst at sf_cold.
+     - sizing/delay.py rows split_sense; every bench that converts
+   * - 17
+     - The full sweep of the 68 late changes at two push times is 136 one-conversion
+       runs a corner, too long for CI.
+     - serious
+     - CI runs one case of each of the four classes of late change at both push times.
+       The full sweep is a make target outside CI, and its results are kept in the design
+       notes.
+     - late bench; ``make late-sweep``
+   * - 18
+     - A push after the lower line has fired meets a comparator that committed 0.7 ns
+       into EVAL, so no run reaches the case that the downward interlocks exist for.
+     - serious
+     - The late bench joins the changing comparator's OUTA and OUTB until the lower
+       select node has crossed the word-line trip, then releases and pushes it, and
+       fails the run unless T rose after that node fell.
+     - row late_order; planted fault ``rom_interlocks_shorted`` must fail late_lines
+   * - 19
+     - Bisecting the fifteen thresholds in a channel deck advances one threshold a
+       conversion, 60 conversions a sample, and the agreement bench's transistor ramp
+       alone took 7 to 12 minutes a corner.
+     - serious
+     - Not built yet. The thresholds will be bisected in the quantizer deck with IN fixed
+       and each REF fed from its own tap source, so one conversion advances all fifteen
+       bisections, and the agreement bench runs its own ramp within 10 minutes a corner.
+     - model and model_agreement, listed in signoff/pending
+   * - 20
+     - About 6.5 uA flows into VREF, so a 1 kOhm reference source gives about 1.6 % gain
+       error, 0.26 LSB at full scale.
+     - minor
+     - The datasheet will state the source impedance that VREF and VREFH may have.
+     - datasheet, listed in signoff/pending

@@ -70,14 +70,33 @@ reading 5 ns after the next CLK rise: ten slow inverters ended EVAL, and so rais
 4.8 ns after the edge. Fourteen stages put LE at about 6.3 ns at ff_cold and 8.6 ns at tt.
 
 **A late 1 selected a second line.** The first ROM had the interlock from X(L+1) only.
-Every stack now has interlocks from both neighbours. The meta bench resolves comparator 8
-from balance toward 1 inside EVAL; line 7 fires first and line 8 is held off.
+The second gave every stack interlocks from both neighbours, which the review of the first
+cut then broke (next entry).
 
-**A comparator read as 1 cannot be turned back to 0.** The resolve-toward-0 case was first
-built as a lean toward 1 followed by a pull toward 0 into OUTA. Even 200 uA could not
-reverse the latch once T had passed 1.2 V, because the StrongARM commits before its
-buffered T reaches the ROM's threshold. A balanced comparator reads as 0 here (T near
-0.6 V), so the late cases start from balance.
+**A late 0 selected a second line.** With comparators 1 to 7 at one, 9 to 15 at zero and
+comparator 8 within 10 uV of its threshold, D read 14 at tt and sf_cold. T8 came from OUTA
+through an inverter with a mid-rail trip, and the StrongARM's outputs fall together at the
+start of a decision, so T8 passed mid-rail 70 ps into EVAL and line 8 fired. Comparator 8
+then decided 0, TB8 rose and line 6 fired too, since its interlocks looked only at lines
+5 and 7. The earlier entry here said that a reading of 1 cannot turn back into 0; that
+was wrong, because the pull toward 0 used to show it started only after T had passed
+1.2 V. Two changes went in:
+
+1. T is sensed from the split. S is an inverter of OUTA whose PMOS source is OUTB
+   (nfet 0.42/0.15, pfet 1/0.15), so S stays high while both outputs fall together and
+   T rises only after OUTB has risen back above OUTA by a PMOS threshold. A balanced
+   comparator reads as a clean 0. The mirrored stage on OUTB drives copies of the ROM's
+   loads on TB and T. A plain low-trip inverter was ruled out first: with a 0.4 V trip
+   its pull-up is an NMOS at VGS = 0.4 V and T needs 8 ns at tt, 28 ns at ff_cold. The
+   sense stage's delay after the split (sizing/delay.py, split_sense rows) is 35 ps at
+   fs_hot to 79 ps at sf_cold, and the losing side rises only 10 mV.
+2. Every line is interlocked by X(L-1), X(L-2) and X(L-3). A comparator that decides 1
+   late can only add a line 1 to 3 above one that has fired (68 changes between allowed
+   patterns, four classes), and that line's fallen select node holds it off.
+
+After the change, `signoff sim` of the meta bench at tt on the schematic gave T under
+1 mV at EVAL start, one line and zero code error for every tied comparator, and the
+bubble bench one line and at most 1 LSB for all 56 patterns.
 
 **Late cases too weak at the corners.** A 2 uA nudge 0.1 ns into EVAL lost to the
 comparator's own drift at ss_hot, ff_cold and fs_hot in the first run at every corner.
