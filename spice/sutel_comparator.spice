@@ -48,14 +48,16 @@ XM18 TBD SD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XM26 TD TBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM27 TD TBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* copy of TB's load: two ROM gates and 15 fF for the rail's wire estimate
+* copy of TB's load: two ROM gates, 45 fF of extracted rail inside the ROM (TB8) and the
+* 5 fF wire estimate to the ROM's edge
 XM22 VSS TBD DUMMY3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM23 DUMMY3 TBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2 TBD VSS sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+XC2 TBD VSS sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
 
-* copy of T's load: three ROM gates and 15 fF for the rail's wire estimate
+* copy of T's load: three ROM gates, 50 fF of extracted rail inside the ROM (T8) and the
+* 5 fF wire estimate to the ROM's edge
 XM19 VSS TD DUMMY1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM20 DUMMY1 TD DUMMY2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM21 DUMMY2 TD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1 TD VSS sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+XC1 TD VSS sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06
 .ends sutel_comparator

@@ -122,12 +122,8 @@ XWR14 TAP14 VSS sutel_wire_tap
 XWT15 T15 VSS sutel_wire_rail
 XWTB15 TB15 VSS sutel_wire_rail
 XWR15 TAP15 VSS sutel_wire_tap
-XWB0 BL0 VSS sutel_wire_bitline
 XWD0 D0 VSS sutel_wire_output
-XWB1 BL1 VSS sutel_wire_bitline
 XWD1 D1 VSS sutel_wire_output
-XWB2 BL2 VSS sutel_wire_bitline
 XWD2 D2 VSS sutel_wire_output
-XWB3 BL3 VSS sutel_wire_bitline
 XWD3 D3 VSS sutel_wire_output
 .ends sutel_quantizer

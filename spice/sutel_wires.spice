@@ -2,15 +2,11 @@
 * Estimates from planned routing lengths at about 0.1 fF/um of first- and second-level metal
 * to substrate and neighbours. A block loses these once it is drawn and extracted.
 
-* T or TB rail, comparator to the far end of the ROM array, about 150 um
+* T or TB rail, comparator to the ROM's edge, about 50 um
+* The part inside the ROM array is in the ROM's extraction.
 .subckt sutel_wire_rail A VSS
-C1 A VSS 15f
+C1 A VSS 5f
 .ends sutel_wire_rail
-
-* bit line along sixteen line cells to its latch, about 100 um
-.subckt sutel_wire_bitline A VSS
-C1 A VSS 10f
-.ends sutel_wire_bitline
 
 * clock tree to fifteen comparators and the ROM, about 400 um
 .subckt sutel_wire_clock A VSS
