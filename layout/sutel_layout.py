@@ -331,7 +331,11 @@ def draw_latch():
 
 # ROM line row, drawn once and placed sixteen times
 
-RAILS = (["VSS", "VDD", "EVAL"] + [name for k in range(1, 16) for name in (f"T{k}", f"TB{k}")]
+# Each comparator's T and TB run between VSS shields. Unshielded, a neighbour's rail coupled
+# 15 fF into them and its swing pushed a tied comparator off balance before EVAL.
+SHIELDS = [f"SHIELD{k}" for k in range(16)]
+RAILS = (["VSS", "VDD", "EVAL", "SHIELD0"]
+         + [name for k in range(1, 16) for name in (f"T{k}", f"TB{k}", f"SHIELD{k}")]
          + [f"X{k}" for k in range(15)])
 LEFT = -(0.6 + len(RAILS) * RAIL_PITCH)
 RAIL_X = {name: LEFT + 0.4 + index * RAIL_PITCH for index, name in enumerate(RAILS)}
@@ -487,6 +491,9 @@ def draw_rom():
         whole.via(RAIL_X["VDD"], (2 * k + 1) * ROW)
     for k in range(9):
         whole.via(RAIL_X["VSS"], 2 * k * ROW)
+    for shield in SHIELDS:
+        for k in range(1, 8):
+            whole.via(RAIL_X[shield], 2 * k * ROW)
 
     # bit-line precharge and keepers above the array
     bitlines = Block(Canvas(top, height), LEFT + 0.6, n_width=0.42, p_width=1.0)
@@ -526,9 +533,11 @@ def draw_rom():
         {"n": (2, 0.3, "DN", "OUTA", "OUTB"), "p": (2, 0.3, "VDD", "OUTA", "OUTB")},
         {"n": (0.42, 0.5, "VSS", "OUTA", "DONE"), "p": (2, 0.15, "VDD", "OUTA", "DONE")},
         {"n": (0.42, 0.5, "VSS", "OUTB", "OBD"), "p": (2, 0.15, "VDD", "OUTB", "OBD")},
-        inv("DONE", "S1"), inv("S1", "EVS"), inv("EVS", "EVSB"),
-        {"n": (0.5, 0.15, "VSS", "EVSB", "EVAL"), "p": (2, 0.15, "VDD", "EVSB", "EVM")},
-        {"n": (0.5, 0.15, "VSS", "EVD", "EVAL"), "p": (2, 0.15, "EVM", "EVD", "EVAL")},
+        inv("DONE", "S1"), inv("S1", "EVS"), inv("EVD", "EVDB"),
+        {"n": (1, 0.15, "EVALB", "EVS", "EVM"), "p": (1, 0.15, "VDD", "EVS", "EVALB")},
+        {"n": (1, 0.15, "EVM", "EVDB", "VSS"), "p": (1, 0.15, "VDD", "EVDB", "EVALB")},
+        {"n": (1, 0.15, "VSS", "EVALB", "EVAL"), "p": (2, 0.15, "VDD", "EVALB", "EVAL")},
+        {"n": (1, 0.15, "VSS", "EVALB", "EVAL"), "p": (2, 0.15, "VDD", "EVALB", "EVAL")},
         {"n": (1, 0.15, "LEB", "CLKI", "LEM"), "p": (1, 0.15, "VDD", "CLKI", "LEB")},
         {"n": (1, 0.15, "LEM", "EVD", "VSS"), "p": (1, 0.15, "VDD", "EVD", "LEB")},
         inv("LEB", "LE"),
@@ -588,8 +597,9 @@ def draw_rom():
     whole.via(RAIL_X["VSS"], chain.canvas.y(0))
 
     # ports and probed nets
-    for name in RAILS[3:33]:
-        whole.label("met2", name, RAIL_X[name], 0.5)
+    for name in RAILS:
+        if name.startswith("T"):
+            whole.label("met2", name, RAIL_X[name], 0.5)
     whole.label("met2", "EVAL", RAIL_X["EVAL"], 0.5)
     whole.label("met2", "PRE", PRE_X, 0.5)
     whole.label("met1", "VDD", 0, ROW)

@@ -84,6 +84,15 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sutel_rom_inv
 
+* EVAL driver
+* EVAL carries sixteen foot gates and about 110 fF of drawn wire. A NOR with series PMOS
+* took 0.5 ns to raise it at ff_cold in the extraction, so a tied comparator had resolved
+* before EVAL. W 4 PMOS raises it in under 0.1 ns.
+.subckt sutel_rom_driver VDD VSS A Y
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends sutel_rom_driver
+
 * two-input NOR
 * series PMOS at W 2 to match the NMOS pull-down
 .subckt sutel_rom_nor VDD VSS A B Y
@@ -143,8 +152,9 @@ XE11 VDD VSS E10 E11 sutel_rom_slowinv
 XE12 VDD VSS E11 E12 sutel_rom_slowinv
 XE13 VDD VSS E12 E13 sutel_rom_slowinv
 XE14 VDD VSS E13 EVD sutel_rom_slowinv
-XEB VDD VSS EVS EVSB sutel_rom_inv
-XEV VDD VSS EVSB EVD EVAL sutel_rom_nor
+XEB VDD VSS EVD EVDB sutel_rom_inv
+XEV VDD VSS EVS EVDB EVALB sutel_rom_nand
+XED VDD VSS EVALB EVAL sutel_rom_driver
 
 * latch enable from EVAL end to CLK fall
 XLE1 VDD VSS CLKI EVD LEB sutel_rom_nand
