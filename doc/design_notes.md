@@ -98,6 +98,28 @@ After the change, `signoff sim` of the meta bench at tt on the schematic gave T 
 1 mV at EVAL start, one line and zero code error for every tied comparator, and the
 bubble bench one line and at most 1 LSB for all 56 patterns.
 
+**Tied comparator resolved before EVAL once the ROM was drawn.** The first extraction of the
+drawn ROM put the meta bench's split at EVAL start at 1.5 to 1.9 V at tt, ff_cold,
+fast_hot_low, ss_hot_passive_low and ff_cold_passive_high (limit 100 mV). Two causes were
+found with comparator 8 tied at ff_cold:
+
+1. EVAL started 1.19 ns after CLK crossed mid-rail, against 0.65 ns on the schematic. The
+   drawn EVAL net carries about 110 fF of wire, and the NOR that drove it through two
+   series W 2 PMOS took 0.52 ns to raise it.
+2. Each comparator's T and TB rails ran at minimum spacing beside the rails of the next
+   comparators, with about 15 fF of coupling to each. The other comparators' rails swing
+   before EVAL, and those kicks reached OUTA and OUTB through the TB driver, which was
+   driven straight from S. The split reached 38 mV 0.7 ns after CLK with the coupling,
+   and 1.8 mV with it replaced by capacitance to ground.
+
+EVAL now comes from a NAND of EVS and the inverted EVD and an inverter with a W 4 PMOS
+(0.9 ns after CLK at ff_cold), and each comparator's pair of rails runs between VSS
+shields. The crossing tracks inside each line row still couple about 5 fF between rails
+of comparators three apart, so two inverters now sit between S and the TB driver, with
+the same on the dummy side, and the rail drivers are W 1 and 2 for about 60 fF of rail.
+The split at EVAL start at ff_cold fell to 0.025 mV (`signoff sim` of the meta bench,
+extracted ROM and latches).
+
 **Late cases too weak at the corners.** A 2 uA nudge 0.1 ns into EVAL lost to the
 comparator's own drift at ss_hot, ff_cold and fs_hot in the first run at every corner.
 The nudge is 10 uA.
