@@ -6,7 +6,7 @@ BENCH ?= ramp
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.deps
 
-.PHONY: deps test ramp sim signoff pending stimulus tables generated clean
+.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings late-sweep
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -26,6 +26,14 @@ ramp: $(STAMP)
 sim: $(STAMP)
 	signoff sim signoff/sutel.toml $(BENCH) --corner $(CORNER)
 
+# drawn ROM and output latch, build/gds/sutel_rom.gds and sutel_latch.gds
+layout: $(STAMP)
+	$(PYTHON) layout/sutel_layout.py build/gds
+
+# picture of the drawn ROM and latches for the README, committed
+layout-picture: layout
+	$(PYTHON) layout/plot_layout.py build/gds doc/layout.png
+
 # every configuration, whole
 signoff: $(STAMP)
 	@status=0; for config in $(CONFIGS); do \
@@ -34,6 +42,18 @@ signoff: $(STAMP)
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: layout
+	$(PYTHON) -m pytest -q crossings
+	$(PYTHON) crossings/run.py
+
+# all 68 late changes at both push times, tt and ss_hot, outside CI
+late-sweep: layout
+	mkdir -p build/late_sweep
+	signoff sim sweeps/late_sweep.toml late_sweep --corner tt --out build/late_sweep/tt > build/late_sweep/tt.log
+	signoff sim sweeps/late_sweep.toml late_sweep --corner ss_hot --out build/late_sweep/ss_hot > build/late_sweep/ss_hot.log
+	$(PYTHON) sweeps/late_sweep.py build/late_sweep sweeps/late_sweep.md tt ss_hot
+
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
@@ -41,6 +61,7 @@ pending:
 stimulus:
 	$(PYTHON) benches/make_ramp.py benches/ramp_stimulus.inc
 	$(PYTHON) benches/make_bubble.py benches/bubble_stimulus.inc
+	$(PYTHON) benches/make_late.py benches/late_cases.inc
 
 # gm/ID and delay tables, committed
 tables:
@@ -49,7 +70,7 @@ tables:
 
 # rebuild every generated file and fail if one differs from its committed copy
 generated: stimulus tables
-	git diff --exit-code -- benches/ramp_stimulus.inc benches/bubble_stimulus.inc sizing/tables
+	git diff --exit-code -- benches/ramp_stimulus.inc benches/bubble_stimulus.inc benches/late_cases.inc sizing/tables
 
 clean:
 	rm -rf build

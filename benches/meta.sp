@@ -76,6 +76,16 @@ RTIE15 xq.ref15 xq.in15 1e12
 * A positive current drains OUTA and pushes the comparator toward one.
 INUDGE xq.xc8.outa 0 pwl(0 0 1u 0)
 
+* bench stimulus on the outputs of comparators 1, 8 and 15, not part of the quantizer
+* BHOLD joins OUTA and OUTB through 1 Ohm while v(hold) is 1, which holds the comparator at
+* its mid level through EVAL.
+VHOLD1 hold1 0 0
+BHOLD1 xq.xc1.outa xq.xc1.outb i = v(hold1) * (v(xq.xc1.outa) - v(xq.xc1.outb))
+VHOLD8 hold8 0 0
+BHOLD8 xq.xc8.outa xq.xc8.outb i = v(hold8) * (v(xq.xc8.outa) - v(xq.xc8.outb))
+VHOLD15 hold15 0 0
+BHOLD15 xq.xc15.outa xq.xc15.outb i = v(hold15) * (v(xq.xc15.outa) - v(xq.xc15.outb))
+
 XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + d0 d1 d2 d3 sutel_quantizer
 
@@ -106,13 +116,27 @@ XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 set filetype=binary
 
 * tie each comparator in turn, the others one LSB either side
-foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  if $tied gt 15
-    let k = 8
-    set case = late
+* Runs 16 and 17 resolve comparator 8 late, and runs 18 to 20 hold comparators 1, 8 and 15.
+* Totals are kept in variables, because every run makes a new current plot.
+set t_falls = 0
+foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  if $tied gt 17
+    if $tied eq 18
+      let k = 1
+    end
+    if $tied eq 19
+      let k = 8
+    end
+    if $tied eq 20
+      let k = 15
+    end
+    alter vhold$&k dc = 1
   else
-    let k = $tied
-    set case = held
+    if $tied gt 15
+      let k = 8
+    else
+      let k = $tied
+    end
   end
   let j = 1
   while j le 15
@@ -174,6 +198,27 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
     let line = line + 1
   end
 
+  * falls of any T through mid-rail inside EVAL, and commits of comparator k inside EVAL
+  let samples = length(time)
+  let later = time[1,samples-1]
+  let inside = (later ge eval_start) and (later le eval_end)
+  let falls = 0
+  let j = 1
+  while j le 15
+    let rail = v(xq.t$&j)
+    let drop = (rail[0,samples-2] gt half) and (rail[1,samples-1] le half) and inside
+    let falls = falls + floor(mean(drop) * length(drop) + 0.5)
+    let j = j + 1
+  end
+  let total = $t_falls + falls
+  set t_falls = $&total
+  let rail = v(xq.t$&k)
+  let t_rises = (rail[0,samples-2] lt half) and (rail[1,samples-1] ge half) and inside
+  let t_rises = floor(mean(t_rises) * length(t_rises) + 0.5)
+  let rail = v(xq.xc{$tied_index}.outa) - v(xq.xc{$tied_index}.outb)
+  let zero_commits = (rail[0,samples-2] lt half) and (rail[1,samples-1] ge half) and inside
+  let zero_commits = floor(mean(zero_commits) * length(zero_commits) + 0.5)
+
   * codes after LE, before CLK falls, after the next edge
   let worst = 0
   foreach strobe 50n 519n 1025n
@@ -194,22 +239,35 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
     echo "lines = $&lines"
     echo "split_mv = $&split"
     echo "t_level_v = $&t_start"
-  else
-    * the nudge must have resolved the comparator inside EVAL
-    if $tied eq 16
-      let resolved = t_end gt (0.9 * supply)
-    else
-      let resolved = t_end lt (0.1 * supply)
+  end
+  if $tied gt 17
+    echo "held comparator $&k: code error $&worst LSB, $&lines lines"
+    echo "held_lines = $&lines"
+    echo "held_error_lsb = $&worst"
+    alter vhold$&k dc = 0
+  end
+  if $tied gt 15
+    if $tied lt 18
+      * The nudge must have resolved the comparator inside EVAL, toward one with T rising
+      * through mid-rail, toward zero with OUTA above OUTB by half the supply.
+      if $tied eq 16
+        let resolved = t_rises gt 0
+      else
+        let resolved = zero_commits gt 0
+      end
+      echo "late case $tied: T $&t_start V at EVAL start, $&t_end V at EVAL end, $&lines lines"
+      echo "late_resolved = $&resolved"
+      echo "late_t_start_v = $&t_start"
+      echo "late_lines = $&lines"
+      echo "late_error_lsb = $&worst"
+      alter @inudge[pwl] = [ 0 0 1u 0 ]
     end
-    echo "late case $tied: T $&t_start V at EVAL start, $&t_end V at EVAL end, $&lines lines"
-    echo "late_resolved = $&resolved"
-    echo "late_t_start_v = $&t_start"
-    echo "late_lines = $&lines"
-    echo "late_error_lsb = $&worst"
   end
 
   alter rtap$&k = 2.5k
   alter rtie$&k = 1e12
+  destroy all
 end
+echo "t_falls = $t_falls"
 .endc
 .end
