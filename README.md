@@ -62,13 +62,27 @@ lines is a precharged node pulled down through a stack that implements
 
     t(L) . /t(L+1) . /t(L+2) . (t(L-1) + t(L-2))
 
-with three series NMOS, a parallel pair, an interlock from each neighbouring select node
-and an EVAL foot. Exactly one line fires for every thermometer code and for each of the 40
-patterns with one or two zeros under the top one, within 1 LSB of the count of ones. T
-and TB come from one StrongARM output through one inverter chain, so a metastable
-comparator is seen as one level. The interlocks let whichever neighbour fires first hold
-the other off when a comparator resolves during EVAL. A replica comparator with full overdrive starts EVAL
-0.65 ns after the clock crosses mid-rail, and LE rises when EVAL ends.
+with three series NMOS, a parallel pair, interlocks from the select nodes of the three
+lines below and an EVAL foot. Exactly one line fires for every thermometer code and for
+each of the 40 patterns with one or two zeros under the top one, within 1 LSB of the count
+of ones. T and TB come from a sense stage on the split between the StrongARM's two outputs,
+so T rises only once a comparator has committed to 1 and a balanced comparator reads as a
+clean 0. A comparator that decides 1 during EVAL can then only add a line 1 to 3 above one
+that has already fired, and that line's fallen select node holds it off. A replica
+comparator with full overdrive starts EVAL about 0.9 ns after the clock crosses mid-rail,
+and LE rises when EVAL ends.
+
+## Layout
+
+The ROM and its four output latches are drawn by layout/sutel_layout.py (gdstk, plain
+geometry on the PDK's layers) and are simulated from their extraction in every bench. The
+line row is drawn once and placed sixteen times, each stack on one diffusion strip with no
+inner contacts. A crossbar of second-metal rails on the left carries each comparator's T
+and TB between VSS shields, and each select node over the three lines that it holds off.
+The bit lines with their precharge and keepers run to the latches at the top, and the
+replica, clock phases and EVAL window sit at the bottom.
+
+![Drawn ROM and latches](doc/layout.png)
 
 ## Ports
 
@@ -83,7 +97,8 @@ the other off when a comparator resolves during EVAL. A replica comparator with 
 
 ## Getting started
 
-The machine needs ngspice, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command.
+The machine needs ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the
+`signoff` command.
 Two commands do the rest of the set-up and run the work:
 
 | Command | What it does |
@@ -91,9 +106,20 @@ Two commands do the rest of the set-up and run the work:
 | `make ramp` | installs the Python packages, then runs the main job: the channel ramp at tt |
 | `make test` | installs the Python packages, then runs the pytest cases of the measurement code |
 
-`make sim BENCH=meta CORNER=ss_hot` runs one bench at one corner, and `make signoff` runs
-the whole sign-off. `bash .ci/run` is what CI runs: the Debian and Python packages, the
-tests, `signoff run` on every configuration in signoff/, and the pending list.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the ROM and the output latch into build/gds (never committed) |
+| `make layout-picture` | redraws doc/layout.png from the layout |
+| `make sim BENCH=meta CORNER=ss_hot` | runs one bench at one corner |
+| `make signoff` | runs the whole sign-off of every configuration in signoff/ |
+| `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and the input common-mode deck, outside CI, and writes crossings/RESULTS.md |
+| `make late-sweep` | runs all 68 late changes at both push times at tt and ss_hot, outside CI, and writes sweeps/late_sweep.md |
+
+`bash .ci/run` is what CI runs: the Debian and Python packages, the tests, the generated
+files, `make layout`, `signoff run` on every configuration in signoff/, and the pending
+list.
 
 ## Sign-off
 
@@ -106,22 +132,32 @@ every item that failed is listed in signoff/pending with its reason.
 
 The limits are the specification's. They are locked in signoff/sutel.limits.toml, which
 `signoff lock` compares with the locked original and which no change may ease.
-signoff/sutel.toml includes it and adds the benches, the planted fault and the project's
-own rows.
+signoff/sutel.toml includes it and adds the benches, the drawn cells' layouts, the planted
+faults and the project's own rows. signoff/sutel_rom.toml holds the drawn ROM and latch on
+their own: DRC in KLayout's deck and Magic's full rules, LVS with Netgen, extraction, and a
+short bench for each.
 
 | Bench | Circuit | Prints |
 |---|---|---|
 | ramp | channel, 141 conversions from -5 % to +105 % of full scale in 1/8 LSB steps | codes_seen, reversals, t1 to t15, kick_lsb, hold_mismatches |
 | bubble | quantizer with its taps set for the 16 codes and the 40 bubble patterns | lines and code_error_lsb for each pattern, hold_mismatches |
-| meta | quantizer, each comparator in turn with IN and REF on one node, and two cases that resolve during EVAL | code_error_lsb, lines, split_mv, t_level_v, late_* |
+| meta | quantizer, each comparator in turn with IN and REF on one node, two cases that resolve during EVAL, and comparators 1, 8 and 15 held at their mid level through EVAL (OUTA and OUTB joined by the bench) | code_error_lsb, lines, split_mv, t_level_v, late_*, held_lines, held_error_lsb, t_falls |
+| late | quantizer, one late change of each of the four classes pushed to 1 early in EVAL and after the line below has fired, and the bubble 1111110x0000000 with comparator 8 at 0, +-10 uV and +-100 uV from its threshold | late_lines, late_error_lsb, late_order, late_t_falls, review_lines, review_error_lsb |
 | stb | difference amplifier loaded by the comparator array, CLK held low and high | pm_deg, gbw_mhz, dc_loop_gain_db |
 | startup | bias and amplifier with VDD ramped from 0 V in 10 us | bias_ua |
 | offset | one comparator with its isolation on IN and REF and the ladder, trip point by bisection | offset_mv |
 | power | channel at mid-scale over 10 conversions | total_uw |
+| rom (drawn cells) | ROM and four latches, T and TB through inverters, 16 codes and 7 bubble patterns | rom_code_errors, rom_lines |
+| latch (drawn cells) | one latch written and held | latch_errors |
 
-The planted fault tests/faults/rom_gating_reference.patch removes the T(L-1) device of
-every parallel pair, which is the reference ROM's gating. The bubble bench must then
-find a pattern with no line or two lines.
+Three planted faults are patches that `signoff run` applies to a copy of the project,
+rebuilding the layout with `make layout`:
+
+| Fault | Change | Must fail |
+|---|---|---|
+| tests/faults/rom_gating_reference.patch | the T(L-1) device of every parallel pair removed, the reference ROM's gating, in the netlist and the layout | bubble_lines |
+| tests/faults/rom_interlocks_shorted.patch | the three downward interlocks of every line shorted, in the netlist and the layout | late_lines |
+| tests/faults/rom_bitline_contact.patch | one bit device's contact to its bit line left out of the layout | lvs |
 
 ## Blocks
 
@@ -131,12 +167,12 @@ find a pattern with no line or two lines.
 | OTA | spice/sutel_ota.spice | two-stage Miller, PMOS input pair, MIM Cc with a res_high_po nulling resistor |
 | Difference amplifier | spice/sutel_frontend.spice | bias, OTA and four resistors from one 50 kOhm unit (R2 is four units) |
 | Ladder | spice/sutel_ladder.spice | sixteen 2.5 kOhm res_high_po units, 1 pF MIM on every tap |
-| Comparator | spice/sutel_comparator.spice | StrongARM, three equal inverters on each output, T and TB from one side, copies of their loads on the other |
-| ROM | spice/sutel_rom.spice | sixteen select lines, word lines, four bit lines with keepers, replica comparator and clock phases |
-| Output latch | spice/sutel_latch.spice | level-sensitive latch with a low input threshold for the bit lines' reduced high level |
+| Comparator | spice/sutel_comparator.spice | StrongARM, a split sense stage on each output, T and TB from one side through an isolation buffer, copies of their loads on the other |
+| ROM | spice/sutel_rom.spice, layout/sutel_layout.py | sixteen select lines, word lines, four bit lines with keepers, replica comparator and clock phases, drawn |
+| Output latch | spice/sutel_latch.spice, layout/sutel_layout.py | level-sensitive latch with a low input threshold for the bit lines' reduced high level, drawn |
 | Quantizer | spice/sutel_quantizer.spice | fifteen comparators with 50 kOhm, 1 pF isolation on IN and on REF, the ROM and four latches |
 | Channel | spice/sutel_channel.spice | difference amplifier, ladder and quantizer |
-| Wire loads | spice/sutel_wires.spice | estimated wire capacitance, placed by each parent |
+| Wire loads | spice/sutel_wires.spice | estimated capacitance of the wires not drawn yet, placed by each parent |
 
 Devices are sized from the gm/ID and delay tables in sizing/tables, which sizing/gmid.py
 and sizing/delay.py build from ngspice sweeps at the five corners (see sizing/README.md).
@@ -146,6 +182,6 @@ on the way, and doc/design_review.rst the review of the plan.
 
 ## Not built yet
 
-The Python model, the sndr and model_agreement rows, the drawn ROM and latches with their
-DRC, LVS and extraction, the layout and model faults, and the datasheet are not built yet.
-Each stands in signoff/pending with its reason, and CI prints that list.
+The Python model, the sndr and model_agreement rows, the model fault and the datasheet are
+not built yet. The comparators, ladder and front end are not drawn. Each open item stands
+in signoff/pending with its reason, and CI prints that list.

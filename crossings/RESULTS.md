@@ -1,6 +1,6 @@
 # Crossing runs
 
-These figures were made by `make crossings` on commit 9adf39a with local changes in benches/common_mode.sp, benches/common_mode_post.py, benches/late.sp, benches/late_cases.inc, benches/make_late.py, crossings/crossings.toml, signoff/sutel.toml, signoff/sutel_rom.toml, sutel/patterns.py. It runs `signoff sim crossings/crossings.toml BENCH --corner CORNER` once for each bench and corner below. The drawn cells (sutel_rom, sutel_latch) were simulated from their extracted layouts, and every other block as its schematic with estimated wire loads. The Runs table gives the netlists that signoff named for each run. The limits and the verdicts are those that signoff printed for the rows of the sign-off configuration and of the crossing configuration. The power rows are stated by the specification at typical only, so at a crossing they are given for reference.
+These figures were made by `make crossings` on commit ea6cc78. It runs `signoff sim crossings/crossings.toml BENCH --corner CORNER` once for each bench and corner below. The drawn cells (sutel_rom, sutel_latch) were simulated from their extracted layouts, and every other block as its schematic with estimated wire loads. The Runs table gives the netlists that signoff named for each run. The limits and the verdicts are those that signoff printed for the rows of the sign-off configuration and of the crossing configuration. The power rows are stated by the specification at typical only, so at a crossing they are given for reference.
 
 The offset bench ran its 30 fixed-seed mismatch samples at each crossing. The input common mode is the mean of INP and INN, and the common-mode bench converts the centre of every code once at 0 mV and once at 50 mV.
 
@@ -48,26 +48,26 @@ The table holds every figure that a row judges and the other figures that each b
 | comparator | offset | offset_mv | offset_sigma_stretch | fast_hot_low | 2.755939 mV (sigma of 30 samples) | at most 3 | met on the schematic (stretch) |
 | comparator | offset | offset_mv | offset_sigma_stretch | ss_hot_passive_low | 2.521207 mV (sigma of 30 samples) | at most 3 | met on the schematic (stretch) |
 | comparator | offset | offset_mv | offset_sigma_stretch | ff_cold_passive_high | 2.118796 mV (sigma of 30 samples) | at most 3 | met on the schematic (stretch) |
-| channel | power | total_uw | power_stretch | slow_cold | 59.0359 uW | at most 100 | met on the schematic (stretch) |
-| channel | power | total_uw | power_stretch | fast_hot_low | 104.412 uW | at most 100 | missed on the schematic (stretch) |
-| channel | power | total_uw | power_stretch | ss_hot_passive_low | 100.027 uW | at most 100 | missed on the schematic (stretch) |
-| channel | power | total_uw | power_stretch | ff_cold_passive_high | 64.0466 uW | at most 100 | met on the schematic (stretch) |
-| channel | power | total_uw | power_tt | slow_cold | 59.0359 uW | at most 200 | met on the schematic |
-| channel | power | total_uw | power_tt | fast_hot_low | 104.412 uW | at most 200 | met on the schematic |
-| channel | power | total_uw | power_tt | ss_hot_passive_low | 100.027 uW | at most 200 | met on the schematic |
-| channel | power | total_uw | power_tt | ff_cold_passive_high | 64.0466 uW | at most 200 | met on the schematic |
-| channel | power | supply_uw |  | slow_cold | 52.597 |  | printed, no row |
-| channel | power | supply_uw |  | fast_hot_low | 96.72 |  | printed, no row |
-| channel | power | supply_uw |  | ss_hot_passive_low | 92.026 |  | printed, no row |
-| channel | power | supply_uw |  | ff_cold_passive_high | 57.825 |  | printed, no row |
+| channel | power | total_uw | power_stretch | slow_cold | 59.8654 uW | at most 100 | met on the schematic (stretch) |
+| channel | power | total_uw | power_stretch | fast_hot_low | 111.248 uW | at most 100 | missed on the schematic (stretch) |
+| channel | power | total_uw | power_stretch | ss_hot_passive_low | 100.988 uW | at most 100 | missed on the schematic (stretch) |
+| channel | power | total_uw | power_stretch | ff_cold_passive_high | 65.0811 uW | at most 100 | met on the schematic (stretch) |
+| channel | power | total_uw | power_tt | slow_cold | 59.8654 uW | at most 200 | met on the schematic |
+| channel | power | total_uw | power_tt | fast_hot_low | 111.248 uW | at most 200 | met on the schematic |
+| channel | power | total_uw | power_tt | ss_hot_passive_low | 100.988 uW | at most 200 | met on the schematic |
+| channel | power | total_uw | power_tt | ff_cold_passive_high | 65.0811 uW | at most 200 | met on the schematic |
+| channel | power | supply_uw |  | slow_cold | 53.416 |  | printed, no row |
+| channel | power | supply_uw |  | fast_hot_low | 103.54 |  | printed, no row |
+| channel | power | supply_uw |  | ss_hot_passive_low | 92.987 |  | printed, no row |
+| channel | power | supply_uw |  | ff_cold_passive_high | 58.866 |  | printed, no row |
 | channel | power | reference_uw |  | slow_cold | 6.3986 |  | printed, no row |
-| channel | power | reference_uw |  | fast_hot_low | 7.653 |  | printed, no row |
+| channel | power | reference_uw |  | fast_hot_low | 7.6531 |  | printed, no row |
 | channel | power | reference_uw |  | ss_hot_passive_low | 7.945 |  | printed, no row |
 | channel | power | reference_uw |  | ff_cold_passive_high | 6.1634 |  | printed, no row |
-| channel | power | clock_uw |  | slow_cold | 0.039964 |  | printed, no row |
-| channel | power | clock_uw |  | fast_hot_low | 0.039518 |  | printed, no row |
-| channel | power | clock_uw |  | ss_hot_passive_low | 0.056538 |  | printed, no row |
-| channel | power | clock_uw |  | ff_cold_passive_high | 0.057775 |  | printed, no row |
+| channel | power | clock_uw |  | slow_cold | 0.050802 |  | printed, no row |
+| channel | power | clock_uw |  | fast_hot_low | 0.053707 |  | printed, no row |
+| channel | power | clock_uw |  | ss_hot_passive_low | 0.056604 |  | printed, no row |
+| channel | power | clock_uw |  | ff_cold_passive_high | 0.051523 |  | printed, no row |
 | quantizer and ROM | bubble | lines | bubble_lines | slow_cold | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | bubble | lines | bubble_lines | fast_hot_low | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | bubble | lines | bubble_lines | ss_hot_passive_low | 1 lines | at least 1, at most 1 | met on the schematic |
@@ -88,14 +88,14 @@ The table holds every figure that a row judges and the other figures that each b
 | quantizer and ROM | meta | lines | meta_lines | fast_hot_low | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | meta | lines | meta_lines | ss_hot_passive_low | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | meta | lines | meta_lines | ff_cold_passive_high | 1 lines | at least 1, at most 1 | met on the schematic |
-| quantizer and ROM | meta | split_mv | meta_held | slow_cold | 1.7243 mV (15 values from 0.182 to 1.7243) | at most 100 | met on the schematic |
-| quantizer and ROM | meta | split_mv | meta_held | fast_hot_low | 1658.53 mV (15 values from 1538.8 to 1658.5, 15 outside) | at most 100 | missed on the schematic |
-| quantizer and ROM | meta | split_mv | meta_held | ss_hot_passive_low | 1677.9 mV (15 values from 1625.6 to 1677.9, 15 outside) | at most 100 | missed on the schematic |
-| quantizer and ROM | meta | split_mv | meta_held | ff_cold_passive_high | 1879.85 mV (15 values from 1739.5 to 1879.8, 15 outside) | at most 100 | missed on the schematic |
+| quantizer and ROM | meta | split_mv | meta_held | slow_cold | 0.0001 mV (2 values from 0 to 0.0001) | at most 100 | met on the schematic |
+| quantizer and ROM | meta | split_mv | meta_held | fast_hot_low | 0.0635 mV (15 values from 0.0014 to 0.0635) | at most 100 | met on the schematic |
+| quantizer and ROM | meta | split_mv | meta_held | ss_hot_passive_low | 0.0543 mV (15 values from 0.0013 to 0.0543) | at most 100 | met on the schematic |
+| quantizer and ROM | meta | split_mv | meta_held | ff_cold_passive_high | 0.0214 mV (15 values from 0.0031 to 0.0214) | at most 100 | met on the schematic |
 | quantizer and ROM | meta | late_resolved | meta_late_resolved | slow_cold | 1 cases | at least 1 | met on the schematic |
-| quantizer and ROM | meta | late_resolved | meta_late_resolved | fast_hot_low | 0 cases (2 values from 0 to 1, 1 outside) | at least 1 | missed on the schematic |
-| quantizer and ROM | meta | late_resolved | meta_late_resolved | ss_hot_passive_low | 0 cases (2 values from 0 to 1, 1 outside) | at least 1 | missed on the schematic |
-| quantizer and ROM | meta | late_resolved | meta_late_resolved | ff_cold_passive_high | 0 cases (2 values from 0 to 1, 1 outside) | at least 1 | missed on the schematic |
+| quantizer and ROM | meta | late_resolved | meta_late_resolved | fast_hot_low | 1 cases | at least 1 | met on the schematic |
+| quantizer and ROM | meta | late_resolved | meta_late_resolved | ss_hot_passive_low | 1 cases | at least 1 | met on the schematic |
+| quantizer and ROM | meta | late_resolved | meta_late_resolved | ff_cold_passive_high | 1 cases | at least 1 | met on the schematic |
 | quantizer and ROM | meta | late_lines | meta_late_lines | slow_cold | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | meta | late_lines | meta_late_lines | fast_hot_low | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | meta | late_lines | meta_late_lines | ss_hot_passive_low | 1 lines | at least 1, at most 1 | met on the schematic |
@@ -133,35 +133,25 @@ The table holds every figure that a row judges and the other figures that each b
 | startup | fast_hot_low | 1 | Schematic of sutel_bias, sutel_ota | rows met |
 | startup | ss_hot_passive_low | 1 | Schematic of sutel_bias, sutel_ota | rows met |
 | startup | ff_cold_passive_high | 1 | Schematic of sutel_bias, sutel_ota | rows met |
-| stb | slow_cold | 13 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
-| stb | fast_hot_low | 10 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
-| stb | ss_hot_passive_low | 8 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
-| stb | ff_cold_passive_high | 16 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
-| offset | slow_cold | 123 | Schematic of sutel_ladder, sutel_comparator | rows met |
-| offset | fast_hot_low | 118 | Schematic of sutel_ladder, sutel_comparator | rows met |
-| offset | ss_hot_passive_low | 116 | Schematic of sutel_ladder, sutel_comparator | rows met |
-| offset | ff_cold_passive_high | 117 | Schematic of sutel_ladder, sutel_comparator | rows met |
-| power | slow_cold | 66 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| power | fast_hot_low | 55 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| power | ss_hot_passive_low | 55 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| power | ff_cold_passive_high | 69 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| bubble | slow_cold | 370 | Schematic of sutel_comparator | rows met |
-| bubble | fast_hot_low | 344 | Schematic of sutel_comparator | rows met |
-| bubble | ss_hot_passive_low | 310 | Schematic of sutel_comparator | rows met |
-| bubble | ff_cold_passive_high | 372 | Schematic of sutel_comparator | rows met |
-| meta | slow_cold | 167 | Schematic of sutel_comparator | rows met |
-| meta | fast_hot_low | 132 | Schematic of sutel_comparator | a row missed |
-| meta | ss_hot_passive_low | 122 | Schematic of sutel_comparator | a row missed |
-| meta | ff_cold_passive_high | 200 | Schematic of sutel_comparator | a row missed |
-| common_mode | tt | 207 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| common_mode | slow_cold | 219 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-
-## Failures
-
-- meta at fast_hot_low: row meta_held missed at 1658.53 mV (15 values from 1538.8 to 1658.5, 15 outside) (at most 100)
-- meta at fast_hot_low: row meta_late_resolved missed at 0 cases (2 values from 0 to 1, 1 outside) (at least 1)
-- meta at ss_hot_passive_low: row meta_held missed at 1677.9 mV (15 values from 1625.6 to 1677.9, 15 outside) (at most 100)
-- meta at ss_hot_passive_low: row meta_late_resolved missed at 0 cases (2 values from 0 to 1, 1 outside) (at least 1)
-- meta at ff_cold_passive_high: row meta_held missed at 1879.85 mV (15 values from 1739.5 to 1879.8, 15 outside) (at most 100)
-- meta at ff_cold_passive_high: row meta_late_resolved missed at 0 cases (2 values from 0 to 1, 1 outside) (at least 1)
-- a file under spice, benches, sutel, signoff, crossings/crossings.toml changed while the benches ran
+| stb | slow_cold | 17 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
+| stb | fast_hot_low | 12 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
+| stb | ss_hot_passive_low | 12 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
+| stb | ff_cold_passive_high | 26 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
+| offset | slow_cold | 157 | Schematic of sutel_ladder, sutel_comparator | rows met |
+| offset | fast_hot_low | 168 | Schematic of sutel_ladder, sutel_comparator | rows met |
+| offset | ss_hot_passive_low | 165 | Schematic of sutel_ladder, sutel_comparator | rows met |
+| offset | ff_cold_passive_high | 174 | Schematic of sutel_ladder, sutel_comparator | rows met |
+| power | slow_cold | 102 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| power | fast_hot_low | 98 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| power | ss_hot_passive_low | 106 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| power | ff_cold_passive_high | 107 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| bubble | slow_cold | 419 | Schematic of sutel_comparator | rows met |
+| bubble | fast_hot_low | 387 | Schematic of sutel_comparator | rows met |
+| bubble | ss_hot_passive_low | 393 | Schematic of sutel_comparator | rows met |
+| bubble | ff_cold_passive_high | 431 | Schematic of sutel_comparator | rows met |
+| meta | slow_cold | 277 | Schematic of sutel_comparator | rows met |
+| meta | fast_hot_low | 229 | Schematic of sutel_comparator | rows met |
+| meta | ss_hot_passive_low | 226 | Schematic of sutel_comparator | rows met |
+| meta | ff_cold_passive_high | 308 | Schematic of sutel_comparator | rows met |
+| common_mode | tt | 228 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| common_mode | slow_cold | 251 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |

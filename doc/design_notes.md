@@ -187,3 +187,46 @@ operating point.
 **stb control script.** Plot names cannot be built from a variable, a loop counter kept in
 a vector is lost when the plot changes, `<` in `let` is a redirection, and the current
 injection ratio is i/(1 - i). Each was fixed in the bench.
+
+## Crossings
+
+`make crossings` (commit ea6cc78, generated table in crossings/RESULTS.md) ran the shortest
+bench of each block once at the crossings of the specification's ranges, with the ROM and
+latches from their extraction and every other block from its schematic. Every row was met.
+
+| Figure (row, limit) | slow_cold | fast_hot_low | ss_hot_passive_low | ff_cold_passive_high |
+|---|---|---|---|---|
+| Corner | ss, 1.7 V, -40 C, high | ff, 1.7 V, 105 C, low | ss, 1.7 V, 105 C, low | ff, 1.9 V, -40 C, high |
+| bias_ua (bias_startup, at least 0.5) | 0.702 | 1.277 | 1.385 | 0.661 |
+| pm_deg, worse clock phase (phase_margin, at least 55) | 65.7 | 64.1 | 63.4 | 66.4 |
+| offset sigma, 30 samples, mV (at most 5, stretch 3) | 2.16 | 2.76 | 2.52 | 2.12 |
+| total_uw (power_tt is stated at tt only) | 59.9 | 111.2 | 101.0 | 65.1 |
+| bubble: lines, worst error, hold mismatches | 1, 1 LSB, 0 | 1, 1 LSB, 0 | 1, 1 LSB, 0 | 1, 1 LSB, 0 |
+| meta: split at EVAL start, mV (meta_held, at most 100) | 0.0001 | 0.064 | 0.054 | 0.021 |
+| meta: lines, error, held lines, held error, t_falls | 1, 0, 1, 0, 0 | 1, 0, 1, 0, 0 | 1, 0, 1, 0, 0 | 1, 0, 1, 0, 0 |
+| meta: late cases resolved, lines, error | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
+
+The common-mode deck converted the centre of every code at 0 mV and 50 mV of input common
+mode with no code error at tt and slow_cold. VOUT lay within 0.042 LSB of each code centre.
+
+Power at fast and hot at low supply rose from 99 uW in the first crossings run to 111 uW
+after the isolation buffers, stronger rail drivers and the drawn ROM's wire capacitance
+went in. The 100 uW stretch goal and the 200 uW limit are stated at tt, where the channel
+draws well under both (see the results in the README), so this is recorded and not
+listed as pending.
+
+**Meta failed at three crossings after the first extraction.** The first crossings run
+with the drawn ROM missed meta_held (1.66 to 1.88 V) and meta_late_resolved at
+fast_hot_low, ss_hot_passive_low and ff_cold_passive_high, and ff_cold missed as well.
+This is the EVAL delay and rail coupling described under Comparator and clock phases,
+and the run above is the one after the fix.
+
+## Late-decision sweep
+
+`make late-sweep` (generated table in sweeps/late_sweep.md) ran all 68 late changes at
+both push times, 136 one-conversion runs a corner, at tt and ss_hot with the ROM and
+latches extracted. All 272 runs selected one line, with a code within 1 LSB of the nearer
+reading, T rising inside EVAL (after the old word line for a delayed push), and no T
+falling through mid-rail inside EVAL. The bubble 1111110x0000000 with comparator 8 at 0,
++-10 uV and +-100 uV from its threshold gave one line and at most 1 LSB at both corners.
+Each corner took about 13 minutes on one core.
