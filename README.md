@@ -25,34 +25,50 @@ code k covers inputs from k to k + 1 LSB.
 
 ## Results
 
-Every figure below comes from the sign-off in one whole `bash .ci/run` on a clean clone
-(`signoff run signoff/sutel.toml`, 853 s of benches on 8 cores on 2026-12-22), on the
-schematic at the five locked corners. No
-figure comes from an extracted layout yet, and the model is not built yet.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of commit 05bb38f
+on 2026-12-23 (45 min 28 s on 8 cores), at the five locked corners. The ROM and the output
+latches are simulated from their extracted layout (capacitance only) in every bench, and
+the comparators, ladder and front end from their schematics with estimated wire loads. The
+model is not built yet.
 
 | Row | Limit | tt | Worst of five corners |
 |---|---|---|---|
 | ramp_codes: distinct codes of the -5 % to +105 % ramp | at least 16 | 16 | 16 |
 | ramp_monotonic: steps where the code falls | 0 | 0 | 0 |
-| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (t3 to t11, ss_hot) |
+| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (ss_hot) |
 | bubble_lines: lines selected, 16 codes and 40 bubble patterns | exactly 1 | 1 | 1 |
 | bubble_error: code against the count of ones | at most 1 LSB | 1 LSB | 1 LSB |
 | meta_error: one comparator tied, others beside its threshold | at most 1 LSB | 0 | 0 |
 | meta_lines | exactly 1 | 1 | 1 |
-| meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.31 mV | 3.0 mV (fs_hot) |
+| meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.016 mV | 3.44 mV (fs_hot) |
 | phase_margin, CLK low and high | at least 55 deg | 65.3 deg | 61.9 deg (ff_cold) |
 | bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
-| offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.29 mV | 2.57 mV (ss_hot) |
-| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 71.8 uW | tt only |
+| offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.25 mV | 2.52 mV (ss_hot) |
+| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 78.9 uW | tt only |
 | sndr at 450 kHz (model) | at least 23 dB | not built | not built |
 | model_agreement on the fifteen transitions | at most 0.3 LSB | not built | not built |
 
-The project adds rows of its own. D read 30 ns after CLK rise, just before CLK falls and
-5 ns after the next rise agreed in every conversion of the ramp and bubble benches at every
-corner. The differential kick at a comparator within 1 LSB of its threshold was 0.047 LSB at
-tt and 0.080 LSB at ff_cold (budget 0.1 LSB). A tied comparator nudged to resolve inside
-EVAL, toward one and toward zero, selected one line with zero code error at every corner.
-The planted gating fault was caught at every corner.
+The project adds rows of its own, all met at every corner in the same run:
+
+| Row | Limit | tt | Worst of five corners |
+|---|---|---|---|
+| ramp_hold, bubble_hold: the three readings of D disagree | 0 conversions | 0 | 0 |
+| ramp_kick: differential kick near threshold | at most 0.1 LSB | 0.045 LSB | 0.076 LSB (ff_cold) |
+| meta_late_resolved, meta_late_lines, meta_late_error | 1 case, 1 line, at most 1 LSB | 1, 1, 0 | 1, 1, 0 |
+| meta_held_lines, meta_held_error: comparators 1, 8, 15 held at mid level | 1 line, at most 1 LSB | 1, 0 | 1, 0 |
+| meta_t_falls, late_t_falls: T falling through mid-rail inside EVAL | 0 | 0 | 0 |
+| late_lines, late_error, late_order: four classes of late change, two push times | 1 line, at most 1 LSB, 1 | 1, 1 LSB, 1 | 1, 1 LSB, 1 |
+| review_lines, review_error: bubble 1111110x0000000, comparator 8 at 0, +-10 uV, +-100 uV | 1 line, at most 1 LSB | 1, 1 LSB | 1, 1 LSB |
+| rom_code_errors, rom_lines: drawn ROM and latches alone, 16 codes and 7 bubble patterns | 0 readings, 1 line | 0, 1 | 0, 1 |
+| latch_errors: drawn latch alone, written and held | 0 readings | 0 | 0 |
+
+The drawn cells have zero DRC errors in KLayout's deck and Magic's full rules and match
+their schematics in LVS: sutel_rom 341 devices in 42.5 x 155.2 um, sutel_latch 14 devices
+in 10.3 x 7.9 um.
+
+The planted gating and interlock faults were caught at every corner, and the bit-line
+contact fault by LVS. The crossings of the specification's ranges and the full sweep of
+the 68 late changes are run outside CI; their results are in doc/design_notes.md.
 
 ## The bubble-tolerant encoder
 

@@ -29,6 +29,17 @@ The whole `bash .ci/run` on a clean clone, with an empty HOME, took 20 min 27 s,
 the sign-off was 1192 s. After the front end gained its wire loads it took 19 min 37 s
 (853 s for the rows and 286 s for the planted fault).
 
+With the ROM and latches drawn and extracted, the whole `bash .ci/run` on a clean clone
+took 45 min 28 s, past the 30-minute aim. The sign-off of signoff/sutel.toml took 1565 s
+for the rows and 1009 s for the two planted faults, and signoff/sutel_rom.toml about
+2 minutes. The time goes to the ramp: its five runs took 1159 to 1500 s each, against 535
+to 711 s with the schematic ROM, because the extraction adds about 2,000 coupling
+capacitors to every transient. The faults come after the rows and rerun the bubble bench
+(497 to 624 s a corner) and the late bench (82 to 118 s) at every corner. Nothing was
+changed to win the time back. The likely next steps are fewer coupling capacitors in the
+ROM's netlist (merging those under 0.1 fF into capacitance to ground) and a cheaper
+bubble bench for the gating fault to aim at.
+
 ## Comparator and clock phases
 
 **Replica fell the wrong way after power-up.** The replica first had both gates at VDD and
