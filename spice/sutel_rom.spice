@@ -85,9 +85,9 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 .ends sutel_rom_inv
 
 * EVAL driver
-* EVAL carries sixteen foot gates and about 110 fF of drawn wire. A NOR with series PMOS
-* took 0.5 ns to raise it at ff_cold in the extraction, so a tied comparator had resolved
-* before EVAL. W 4 PMOS raises it in under 0.1 ns.
+* EVAL carries sixteen foot gates and about 130 fF of drawn wire. A NOR with series PMOS
+* took 0.52 ns to raise it at ff_cold in the extraction, so a tied comparator had resolved
+* before EVAL. The NAND and this driver take 0.28 ns from EVS there.
 .subckt sutel_rom_driver VDD VSS A Y
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -85,8 +85,8 @@ of ones. T and TB come from a sense stage on the split between the StrongARM's t
 so T rises only once a comparator has committed to 1 and a balanced comparator reads as a
 clean 0. A comparator that decides 1 during EVAL can then only add a line 1 to 3 above one
 that has already fired, and that line's fallen select node holds it off. A replica
-comparator with full overdrive starts EVAL about 0.9 ns after the clock crosses mid-rail,
-and LE rises when EVAL ends.
+comparator with full overdrive starts EVAL, 0.9 ns after the clock crosses mid-rail at
+ff_cold in the extracted ROM, and LE rises when EVAL ends.
 
 ## Layout
 
