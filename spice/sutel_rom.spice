@@ -128,8 +128,8 @@ XCK1 VDD VSS CLK CLKB sutel_rom_inv
 XCK2 VDD VSS CLKB CLKI sutel_rom_inv
 
 * evaluation start from the replica
-* Two plain inverters put EVAL about 0.3 ns after the replica, when a 1/8 LSB decision is
-* complete but a tied comparator is still within 100 mV of balance. Four slow inverters
+* Two plain inverters and the EVAL driver put EVAL 0.44 ns after the replica at ff_cold,
+* when a 1/8 LSB decision is complete and a tied comparator is near balance. Four slow inverters
 * (2.4 ns) let a tied comparator resolve before EVAL and were dropped.
 XREP VDD VSS CLKI DONE sutel_rom_replica
 XS1 VDD VSS DONE S1 sutel_rom_inv
