@@ -7,7 +7,7 @@
 .subckt sutel_rom_line VDD VSS PRE EVAL X WL TL TBU1 TBU2 TD1 TD2 XD1 XD2 XD3
 
 * precharge and full keeper
-* W 0.84 precharge restores 15 fF within the 490 ns low phase; L 1 keepers are weak enough
+* W 0.84 precharge restores 37 fF (X8, extracted) within the 490 ns low phase; L 1 keepers are weak enough
 * for the stack to win and strong enough to hold a node against leakage
 * The keeper also holds X low after EVAL ends, because the word line must stay up until CLK falls.
 XMP X PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
