@@ -31,6 +31,8 @@ XM10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * PMOS threshold, so the outputs' common-mode fall and a comparator left at balance both
 * read as a clean 0, and S never falls once it has risen. The dummy stage exchanges OUTA and
 * OUTB, so each output carries one PMOS source and one gate pair.
+* Minimum NMOS holds S low at balance; W 1 PMOS gives 35 to 79 ps from the split to S over
+* the five corners (delay tables, split_sense) into the buffer's gate.
 XM11 S OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM12 S OUTA OUTB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM13 SD OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,7 +41,9 @@ XM14 SD OUTB OUTA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * isolation buffer
 * The drawn ROM couples other comparators' rails into TB through its crossing tracks. Driven
 * straight from S, those kicks reached OUTA and OUTB and resolved a tied comparator before
-* EVAL at ff_cold. Two inverters between S and the rail driver stop them.
+* EVAL at ff_cold. Two inverters between S and the rail driver stop them. They are the
+* near-minimum inverter (PMOS twice NMOS), so S sees the gate load it had with the W 0.5/1
+* rail driver that they replaced.
 XM28 SN S VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM29 SN S VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM30 SI SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -86,7 +86,8 @@ so T rises only once a comparator has committed to 1 and a balanced comparator r
 clean 0. A comparator that decides 1 during EVAL can then only add a line 1 to 3 above one
 that has already fired, and that line's fallen select node holds it off. A replica
 comparator with full overdrive starts EVAL, 0.9 ns after the clock crosses mid-rail at
-ff_cold in the extracted ROM, and LE rises when EVAL ends.
+ff_cold (one ngspice run of the quantizer with comparator 8 tied and the ROM extracted),
+and LE rises when EVAL ends.
 
 ## Layout
 

@@ -124,8 +124,11 @@ found with comparator 8 tied at ff_cold:
    and 1.8 mV with it replaced by capacitance to ground.
 
 EVAL now comes from a NAND of EVS and the inverted EVD and an inverter with a W 4 PMOS
-(0.9 ns after CLK at ff_cold), and each comparator's pair of rails runs between VSS
-shields. The crossing tracks inside each line row still couple about 5 fF between rails
+(0.9 ns after CLK at ff_cold, in a single ngspice run of the quantizer with comparator 8
+tied and the ROM extracted), and each comparator's pair of rails runs between VSS
+shields. With the NOR, EVAL start moved by about 0.2 ns with the code at tt, so the late
+bench's early push, timed from its first run, could land before EVAL. In CI's late runs
+EVAL start now moves by under 3 ps between runs at each corner. The crossing tracks inside each line row still couple about 5 fF between rails
 of comparators three apart, so two inverters now sit between S and the TB driver, with
 the same on the dummy side, and the rail drivers are W 1 and 2 for about 60 fF of rail.
 The split at EVAL start at ff_cold fell to 0.025 mV (`signoff sim` of the meta bench,
