@@ -3,7 +3,7 @@
 .include ../spice/sutel_latch.spice
 .include ../spice/sutel_wires.spice
 
-* rail driver, the size of the comparator's own
+* rail driver at half the width of the comparator's W 1/2 drivers, so T and TB edges are slower here than in the channel
 .subckt bench_inverter VDD VSS A Y
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
