@@ -3,10 +3,11 @@
 PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= ramp
+RUNS ?= build/signoff/sutel
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.deps
 
-.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings late-sweep
+.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings late-sweep sine-check datasheet
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -53,6 +54,16 @@ late-sweep: layout
 	signoff sim sweeps/late_sweep.toml late_sweep --corner tt --out build/late_sweep/tt > build/late_sweep/tt.log
 	signoff sim sweeps/late_sweep.toml late_sweep --corner ss_hot --out build/late_sweep/ss_hot > build/late_sweep/ss_hot.log
 	$(PYTHON) sweeps/late_sweep.py build/late_sweep sweeps/late_sweep.md tt ss_hot
+
+# 64 conversions at 450 kHz on transistors against the model, tt and ss_hot, outside CI
+sine-check: layout
+	mkdir -p build/sine_check
+	signoff sim sweeps/sine_check.toml sine_check --corner tt --out build/sine_check/tt > build/sine_check/tt.log
+	signoff sim sweeps/sine_check.toml sine_check --corner ss_hot --out build/sine_check/ss_hot > build/sine_check/ss_hot.log
+
+# datasheet curves from the runs of make signoff and make sine-check, committed
+datasheet: $(STAMP)
+	$(PYTHON) doc/plots.py $(RUNS) build/sine_check doc
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

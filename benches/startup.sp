@@ -20,10 +20,11 @@ VPROBE PROBE 0 0.9
 
 .control
 set num_threads=1
-save VSUPPLY#branch VPROBE#branch
+save VSUPPLY#branch VPROBE#branch VDD OUT
 
 * start from 0 V everywhere so that no operating point can help
 tran 20n 40u uic
+write startup.raw
 
 meas tran probe_current find VPROBE#branch at = 39u
 meas tran supply_current find VSUPPLY#branch at = 39u

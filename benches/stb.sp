@@ -32,6 +32,8 @@ XR2N1 MINUS N1 VSS sutel_frontend_unit
 XR2N2 N1 N2 VSS sutel_frontend_unit
 XR2N3 N2 N3 VSS sutel_frontend_unit
 XR2N4 N3 OUT VSS sutel_frontend_unit
+XCFP PLUS VREF sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCFN MINUS OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XWP PLUS VSS sutel_wire_amplifier
 XWM MINUS VSS sutel_wire_amplifier
 XWB VBP VSS sutel_wire_amplifier
@@ -94,6 +96,11 @@ foreach clk_high 1 0
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
   let npts = length(loop_db)
+  if $clk_high = 1
+    write stb_high.raw loop_db loop_deg
+  else
+    write stb_low.raw loop_db loop_deg
+  end
   if $plot_check <> 0
     echo "error: voltage injection landed in plot $voltage_plot"
   else

@@ -5,8 +5,10 @@
 
 * one 50 kOhm segment, the only resistor of the gain network
 .subckt sutel_frontend_unit A B VSS
-* 50 kOhm, narrow to keep the parasitic capacitance at the OTA inputs small
-XR A B VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+* 50 kOhm at W 1.41 for 0.12 % sigma a unit. At W 0.35 (0.5 %) the gain network's ratio
+* mismatch gave up to 13 mV of offset at OUT, and the SNDR of one mismatch sample fell
+* under 23 dB.
+XR A B VSS sky130_fd_pr__res_high_po w=1.41 l=215.6
 .ends sutel_frontend_unit
 
 .subckt sutel_frontend VDD VSS INP INN VREF OUT
@@ -27,6 +29,14 @@ XR2N1 MINUS N1 VSS sutel_frontend_unit
 XR2N2 N1 N2 VSS sutel_frontend_unit
 XR2N3 N2 N3 VSS sutel_frontend_unit
 XR2N4 N3 OUT VSS sutel_frontend_unit
+
+* lead capacitors across R2
+* 72 fF puts a zero at 11 MHz across R2. The wide units carry 33 fF of poly capacitance each
+* (0.106 fF/um2), whose lag along the gain network took the phase margin at ff_cold from
+* 61.9 to 56.3 degrees. With the lead capacitors it is 68.4 degrees there (stb). The PLUS
+* side has its copy to keep the common-mode rejection at high frequency.
+XCFP PLUS VREF sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCFN MINUS OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * wire loads
 XWP PLUS VSS sutel_wire_amplifier

@@ -1,0 +1,257 @@
+"""Comparator run reductions on known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from sutel.comparator_runs import (
+    ComparatorRunError,
+    bracket,
+    decision_curve,
+    fixture,
+    band_noise,
+    midpoint,
+    noise_bandwidth,
+    pacer_points,
+    series,
+    tap_level,
+    trials,
+)
+
+OVERDRIVES_V = [1e-3, 1e-4, 1e-5]
+T0_S = 0.2e-9
+TAU_S = 85e-12
+
+
+def delays_for(overdrives, t0=T0_S, tau=TAU_S):
+    return [t0 + tau * math.log(1 / overdrive) for overdrive in overdrives]
+
+
+def spectrum(floor=12e-9, corner_hz=20e6, rise_hz=3e9):
+    frequencies = np.logspace(3, 10, 71)
+    flicker = floor * np.sqrt(corner_hz / frequencies)
+    rise = floor * frequencies / rise_hz
+    return frequencies, np.sqrt(floor ** 2 + flicker ** 2 + rise ** 2)
+
+
+# Decision-time curve
+
+def test_curve_gives_small_signal_tau():
+    overdrives, delays, tau = decision_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V))
+    assert tau == pytest.approx(TAU_S, rel=1e-9)
+    assert list(overdrives) == OVERDRIVES_V
+    assert delays[0] == pytest.approx(T0_S + TAU_S * math.log(1e3))
+
+
+def test_curve_tau_comes_from_the_smallest_overdrives():
+    # 150 ps per e-fold at 1 mV, 460 ps below 30 uV, as at sf_cold
+    overdrives = [1e-3, 1e-4, 1e-5]
+    delays = [0.92e-9, 1.65e-9, 2.70e-9]
+    _, _, tau = decision_curve(overdrives, delays)
+    assert tau == pytest.approx(1.05e-9 / math.log(10), rel=1e-9)
+
+
+def test_curve_order_does_not_matter():
+    forward = decision_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V))
+    backward = decision_curve(OVERDRIVES_V[::-1], delays_for(OVERDRIVES_V)[::-1])
+    assert list(backward[0]) == list(forward[0])
+    assert list(backward[1]) == list(forward[1])
+    assert backward[2] == forward[2]
+
+
+def test_curve_rejects_a_falling_delay():
+    with pytest.raises(ComparatorRunError, match="does not grow"):
+        decision_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V)[::-1])
+
+
+@pytest.mark.parametrize("overdrives, delays", [
+    ([1e-3, 1e-4], [0.5e-9, 0.7e-9]),
+    ([1e-3, 0.0, 1e-5], [0.5e-9, 0.7e-9, 0.9e-9]),
+    ([1e-3, -1e-4, 1e-5], [0.5e-9, 0.7e-9, 0.9e-9]),
+    ([1e-3, 1e-4, 1e-5], [0.5e-9, float("nan"), 0.9e-9]),
+    ([1e-3, 1e-3, 1e-4], [0.5e-9, 0.5e-9, 0.7e-9]),
+    ([1e-3, 1e-4, 1e-5], [0.5e-9, 0.7e-9]),
+])
+def test_curve_rejects_bad_input(overdrives, delays):
+    with pytest.raises(ComparatorRunError):
+        decision_curve(overdrives, delays)
+
+
+# Bisection
+
+def test_bracket_of_a_trip_bisection():
+    pairs = [(-5e-3, 0), (5e-3, 1), (0.0, 1), (-2.5e-3, 0), (-1.25e-3, 1), (-1.875e-3, 0)]
+    assert bracket(pairs) == (-1.875e-3, -1.25e-3)
+    assert bracket(pairs[::-1]) == (-1.875e-3, -1.25e-3)
+    assert midpoint(pairs, 1e-3) == pytest.approx(-1.5625e-3)
+
+
+def test_flip_time_of_a_step_bisection():
+    # steps later than the flip leave IN high at the edge, so T reads 1
+    flip = -35.76e-9
+    times = [-36.7e-9, -34.7e-9]
+    early, late = times
+    for _ in range(7):
+        moment = (early + late) / 2
+        times.append(moment)
+        if moment > flip:
+            late = moment
+        else:
+            early = moment
+    pairs = [(time, int(time > flip)) for time in times]
+    found = midpoint(pairs, 32e-12)
+    assert abs(found - flip) <= 16e-12
+    assert midpoint(pairs[::-1], 32e-12) == found
+
+
+@pytest.mark.parametrize("pairs", [
+    [(0.0, 0), (1.0, 0)],
+    [(0.0, 1), (1.0, 1)],
+    [(0.0, 1), (1.0, 0)],
+    [(0.0, 0), (0.5, 1), (0.75, 0), (1.0, 1)],
+    [],
+])
+def test_bracket_rejects_bad_trials(pairs):
+    with pytest.raises(ComparatorRunError):
+        bracket(pairs)
+
+
+def test_midpoint_rejects_a_wide_bracket():
+    with pytest.raises(ComparatorRunError, match="wider"):
+        midpoint([(0.0, 0), (1e-6, 1)], 0.5e-6)
+
+
+# Parsing
+
+def test_series_orders_by_index():
+    figures = {"trip_offset_2": 3.0, "trip_offset_0": 1.0, "trip_offset_1": 2.0,
+               "trip_offset_other": 9.0, "trip_decision_0": 0.0, "trip_bracketed": 1.0}
+    assert series(figures, "trip_offset") == [1.0, 2.0, 3.0]
+
+
+def test_series_does_not_mix_prefixes():
+    figures = {"step_time_0": 1.0, "sample_step_time_0": 5.0}
+    assert series(figures, "step_time") == [1.0]
+
+
+@pytest.mark.parametrize("figures", [
+    {},
+    {"trip_offset_0": 1.0, "trip_offset_2": 3.0},
+    {"trip_offset_1": 1.0},
+    {"trip_offset_0": float("nan")},
+])
+def test_series_rejects_gaps_and_missing_values(figures):
+    with pytest.raises(ComparatorRunError):
+        series(figures, "trip_offset")
+
+
+def test_trials_pairs_values_with_decisions():
+    figures = {"step_time_0": -36e-9, "step_decision_0": 0.0,
+               "step_time_1": -35e-9, "step_decision_1": 1.0}
+    assert trials(figures, "step_time", "step_decision") == [(-36e-9, 0), (-35e-9, 1)]
+
+
+@pytest.mark.parametrize("figures", [
+    {"step_time_0": -36e-9, "step_decision_0": 0.5},
+    {"step_time_0": -36e-9, "step_time_1": -35e-9, "step_decision_0": 0.0},
+    {"step_time_0": -36e-9},
+])
+def test_trials_reject_garbled_decisions(figures):
+    with pytest.raises(ComparatorRunError):
+        trials(figures, "step_time", "step_decision")
+
+
+# Noise integration
+
+def test_noise_bandwidth_of_the_window():
+    assert noise_bandwidth(250e-12) == pytest.approx(2e9)
+
+
+@pytest.mark.parametrize("window", [0.0, -1e-10, float("nan"), float("inf")])
+def test_noise_bandwidth_rejects_bad_window(window):
+    with pytest.raises(ComparatorRunError):
+        noise_bandwidth(window)
+
+
+def test_band_noise_of_a_flat_density():
+    frequencies = np.logspace(3, 10, 71)
+    densities = np.full(frequencies.shape, 10e-9)
+    rms = band_noise(frequencies, densities, noise_bandwidth(250e-12))
+    assert rms == pytest.approx(10e-9 * math.sqrt(2e9 - 1e3), rel=1e-3)
+
+
+def test_band_noise_doubles_with_the_density():
+    frequencies, low = spectrum(floor=10e-9)
+    _, high = spectrum(floor=20e-9)
+    assert band_noise(frequencies, high, 2e9) == pytest.approx(
+        2 * band_noise(frequencies, low, 2e9), rel=1e-6)
+
+
+def test_band_noise_counts_flicker_under_the_band():
+    frequencies, densities = spectrum(floor=12e-9, corner_hz=20e6, rise_hz=1e15)
+    flicker = (12e-9) ** 2 * 20e6 * math.log(2e9 / 1e3)
+    white = (12e-9) ** 2 * 2e9
+    assert band_noise(frequencies, densities, 2e9) == pytest.approx(
+        math.sqrt(flicker + white), rel=0.02)
+
+
+def test_band_noise_ignores_the_spectrum_above_the_band():
+    frequencies, densities = spectrum()
+    raised = np.where(frequencies > 3e9, 1e-6, densities)
+    assert band_noise(frequencies, raised, 2e9) == pytest.approx(
+        band_noise(frequencies, densities, 2e9), rel=1e-9)
+
+
+@pytest.mark.parametrize("top", [2e10, 500.0, float("nan")])
+def test_band_noise_rejects_a_band_outside_the_sweep(top):
+    frequencies, densities = spectrum()
+    with pytest.raises(ComparatorRunError, match="outside the sweep"):
+        band_noise(frequencies, densities, top)
+
+
+@pytest.mark.parametrize("change", ["zero", "nan", "short", "falling"])
+def test_band_noise_rejects_a_garbled_spectrum(change):
+    frequencies, densities = spectrum()
+    if change == "zero":
+        densities[5] = 0.0
+    elif change == "nan":
+        densities[5] = float("nan")
+    elif change == "short":
+        frequencies, densities = frequencies[:2], densities[:2]
+    else:
+        frequencies = frequencies[::-1]
+    with pytest.raises(ComparatorRunError):
+        band_noise(frequencies, densities, 2e9)
+
+
+
+# Decks
+
+def test_tap_levels_follow_the_ladder():
+    assert tap_level(1) == pytest.approx(0.925)
+    assert tap_level(8) == pytest.approx(1.1)
+    assert tap_level(15) == pytest.approx(1.275)
+
+
+def test_fixture_puts_ref_on_its_tap():
+    deck = fixture(15, "DC 0", "DC 0")
+    ladder = next(line for line in deck.splitlines() if line.startswith("XLADDER"))
+    nodes = ladder.split()[3:18]
+    assert nodes.index("ref") == 14
+    assert "tap15" not in nodes
+    assert deck.count("sutel_quantizer_isolation") == 2
+
+
+def test_pacer_alternates_every_step():
+    points = pacer_points(60.2e-9, 61.2e-9, 20e-12)
+    assert len(points) == 51
+    assert points[0] == (60.2e-9, 0)
+    assert points[1][1] == 1
+    assert points[-1][0] == pytest.approx(61.2e-9)
+    assert np.diff([time for time, _ in points]) == pytest.approx(20e-12)
+
+
+def test_pacer_rejects_an_empty_window():
+    with pytest.raises(ComparatorRunError):
+        pacer_points(61e-9, 61e-9, 20e-12)

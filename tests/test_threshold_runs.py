@@ -1,0 +1,330 @@
+"""Threshold bisection, decisions and deck parsing."""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from sutel.spice import SimulationError
+from sutel.threshold_runs import (
+    COMPARATORS,
+    HALF_WIDTH_V,
+    HALVINGS,
+    MAX_CONVERSIONS,
+    Bisection,
+    check_inputs,
+    check_reset,
+    control,
+    conversion_figures,
+    latest_decision,
+    read_decisions,
+    replay,
+)
+
+VDD = 1.8
+OFFSETS_V = np.array([-5.47, -1.72, 2.03, -1.41, 0.16, -2.03, 4.84, 2.34,
+                      -5.47, 1.72, -0.78, 2.34, 1.41, -3.91, 0.16]) * 1e-3
+FINE_WIDTH_V = 2 * HALF_WIDTH_V / 2 ** HALVINGS
+
+
+def bisect(offsets, shift=None, undecided_at=None):
+    """Run the bisection against ideal comparators; return the state."""
+    state = Bisection(len(offsets))
+    shift = np.zeros(len(offsets)) if shift is None else shift
+    while not state.done():
+        actual = state.trials() + shift
+        undecided = np.zeros(len(offsets), dtype=bool)
+        if undecided_at is not None and state.final():
+            undecided[undecided_at] = True
+        state.advance(actual > offsets, actual, undecided)
+    return state
+
+
+def fake_figures(offsets, shift_v=0.0, vdd=VDD):
+    """Figures as the deck echoes them, for ideal comparators."""
+    figures = {"supply_v": vdd, "read_at_s": 11.1e-9, "failed": 0}
+    state = Bisection(len(offsets))
+    number = 0
+    while not state.done():
+        number += 1
+        trials = state.trials()
+        actual = trials + shift_v
+        decisions = actual > offsets
+        figures.update({f"c{number}_clk": 0.6e-9, f"c{number}_eval_rise": 1.7e-9,
+                        f"c{number}_eval_fall": 10.6e-9})
+        for k in range(len(offsets)):
+            name = f"c{number}_"
+            figures[f"{name}trial{k + 1}"] = trials[k]
+            figures[f"{name}shift{k + 1}"] = shift_v * 1e6
+            figures[f"{name}t{k + 1}"] = vdd if decisions[k] else 1e-6
+            figures[f"{name}tb{k + 1}"] = 1e-6 if decisions[k] else vdd
+            figures[f"{name}tstart{k + 1}"] = 1e-6
+            figures[f"{name}tbstart{k + 1}"] = vdd
+            if number == 1 and decisions[k]:
+                figures[f"{name}rise{k + 1}"] = 1.5e-9 + 1e-12 * k
+        state.advance(decisions, actual)
+    figures["conversions"] = number
+    return figures
+
+
+# bisection of many comparators at once
+
+def test_bisection_finds_each_offset_in_nine_conversions():
+    state = bisect(OFFSETS_V)
+    offsets, widths = state.offsets()
+    assert state.conversions == 2 + HALVINGS
+    assert np.allclose(widths, FINE_WIDTH_V)
+    assert np.all(np.abs(offsets - OFFSETS_V) <= FINE_WIDTH_V / 2)
+    assert np.all(np.sign(offsets) == np.sign(OFFSETS_V))
+
+
+def test_first_trials_are_the_high_then_the_low_ends():
+    state = Bisection(3)
+    assert np.allclose(state.trials(), [HALF_WIDTH_V] * 3)
+    state.advance(np.array([True, True, True]), state.trials())
+    assert np.allclose(state.trials(), [-HALF_WIDTH_V] * 3)
+    state.advance(np.array([False, False, False]), state.trials())
+    assert np.allclose(state.trials(), [0, 0, 0])
+
+
+def test_halving_moves_each_bracket_its_own_way():
+    state = Bisection(2)
+    state.advance(np.array([True, True]), state.trials())
+    state.advance(np.array([False, False]), state.trials())
+    state.advance(np.array([True, False]), state.trials())
+    assert np.allclose(state.low, [-20e-3, 0])
+    assert np.allclose(state.high, [0, 20e-3])
+    assert np.allclose(state.trials(), [-10e-3, 10e-3])
+
+
+def test_offset_uses_the_measured_difference_at_the_comparator():
+    shift = np.full(COMPARATORS, 30e-6)
+    offsets, _ = bisect(OFFSETS_V, shift).offsets()
+    assert np.all(np.abs(offsets - OFFSETS_V) <= FINE_WIDTH_V / 2)
+    nominal, _ = bisect(OFFSETS_V).offsets()
+    assert not np.allclose(offsets, nominal)
+
+
+# bracket widening
+
+def test_widening_above_and_below_on_the_failing_side():
+    offsets = np.array([31e-3, -53e-3, -107e-3, 1.1e-3])
+    state = bisect(offsets)
+    found, widths = state.offsets()
+    assert list(state.widened) == [1, 1, 2, 0]
+    assert state.conversions == 2 + 2 + HALVINGS
+    assert np.all(np.abs(found - offsets) <= widths / 2)
+
+    # the others halve while the widest is still being widened
+    assert list(state.halvings) == [HALVINGS + 1, HALVINGS + 1, HALVINGS, HALVINGS + 2]
+    assert np.allclose(widths, [60e-3 / 2 ** 8, 60e-3 / 2 ** 8, 240e-3 / 2 ** 7, 40e-3 / 2 ** 9])
+
+
+def test_widened_end_keeps_its_measured_level():
+    shift = np.array([20e-6, -20e-6])
+    state = bisect(np.array([-80.5e-3, 20.2e-3]), shift)
+    offsets, widths = state.offsets()
+    assert list(state.widened) == [2, 1]
+    assert state.high_actual[0] == pytest.approx(-80e-3 + 20e-6)
+    assert state.low_actual[1] == pytest.approx(20e-3 - 20e-6)
+    assert np.all(np.abs(offsets - [-80.5e-3, 20.2e-3]) <= widths / 2)
+
+
+def test_offset_beyond_two_widenings_fails():
+    with pytest.raises(SimulationError, match="not bracketed"):
+        bisect(np.array([0.0, 400e-3]))
+    with pytest.raises(SimulationError, match="not bracketed"):
+        bisect(np.array([-400e-3, 0.0]))
+
+
+def test_reversed_ends_fail():
+    state = Bisection(2)
+    state.advance(np.array([False, True]), state.trials())
+    with pytest.raises(SimulationError, match="comparator 1 reads 1 at the low end"):
+        state.advance(np.array([True, False]), state.trials())
+
+
+# undecided comparators
+
+def test_undecided_in_the_last_halving_takes_the_trial():
+    state = bisect(OFFSETS_V, undecided_at=[3, 7])
+    offsets, widths = state.offsets()
+    assert np.count_nonzero(state.balanced) == 2
+    assert np.allclose(widths[[3, 7]], 2 * FINE_WIDTH_V)
+    assert np.all(np.abs(offsets - OFFSETS_V) <= FINE_WIDTH_V)
+
+
+def test_undecided_before_the_last_halving_fails():
+    state = Bisection(2)
+    undecided = np.array([False, True])
+    with pytest.raises(SimulationError, match="comparator 2 undecided"):
+        state.advance(np.array([True, True]), state.trials(), undecided)
+
+
+def test_conversion_after_the_end_fails():
+    state = bisect(OFFSETS_V[:2])
+    with pytest.raises(ValueError, match="complete"):
+        state.advance(np.array([True, True]), state.trials())
+
+
+def test_incomplete_bisection_gives_no_offsets():
+    state = Bisection(2)
+    state.advance(np.array([True, True]), state.trials())
+    with pytest.raises(SimulationError, match="incomplete"):
+        state.offsets()
+
+
+# decisions from rail levels
+
+def test_decisions_read_against_half_supply():
+    decisions, undecided = read_decisions([1.79, 0.01, 1.5], [0.02, 1.8, 0.3], VDD)
+    assert list(decisions) == [True, False, True]
+    assert not undecided.any()
+
+
+def test_rail_between_the_bands_is_undecided():
+    with pytest.raises(SimulationError, match="comparator 2 undecided"):
+        read_decisions([1.8, 0.9, 0.0], [0.0, 0.9, 1.8], VDD)
+    decisions, undecided = read_decisions([1.8, 0.9, 0.0], [0.0, 0.9, 1.8], VDD, allow_undecided=True)
+    assert list(undecided) == [False, True, False]
+    with pytest.raises(SimulationError, match="comparator 1 undecided"):
+        read_decisions([1.8, 0.0], [0.5, 1.8], VDD)
+
+
+def test_tb_must_complement_t():
+    with pytest.raises(SimulationError, match="comparator 2: TB"):
+        read_decisions([0.0, 1.8], [1.8, 1.8], VDD)
+    with pytest.raises(SimulationError, match="comparator 1: TB"):
+        read_decisions([0.0, 1.8], [0.0, 0.0], VDD)
+
+
+def test_garbled_levels_fail():
+    with pytest.raises(ValueError):
+        read_decisions([1.8, math.nan], [0.0, 1.8], VDD)
+    with pytest.raises(ValueError):
+        read_decisions([1.8, 0.0], [0.0], VDD)
+    with pytest.raises(ValueError):
+        read_decisions([1.8, "high"], [0.0, 1.8], VDD)
+    with pytest.raises(ValueError):
+        read_decisions([1.8], [0.0], math.nan)
+
+
+def test_reset_check_catches_a_failed_operating_point():
+    check_reset([0.0, 1e-3], [1.8, 1.79], VDD)
+    with pytest.raises(SimulationError, match="comparator 2 not reset"):
+        check_reset([0.0, 0.9], [1.8, 0.9], VDD)
+
+
+def test_latest_decision_picks_the_later_crossing_in_both_orders():
+    for rises in ({0: 1.5e-9, 1: 1.9e-9}, {0: 1.9e-9, 1: 1.5e-9}):
+        data = {"t": np.array([1.8, 1.8, 0.0]), "clk": 0.6e-9, "rises": rises}
+        assert latest_decision(data, VDD) == pytest.approx(1.3e-9)
+
+
+def test_latest_decision_needs_every_crossing():
+    data = {"t": np.array([1.8, 1.8]), "clk": 0.6e-9, "rises": {0: 1.5e-9}}
+    with pytest.raises(SimulationError, match="comparator 2"):
+        latest_decision(data, VDD)
+    data = {"t": np.array([0.0, 0.0]), "clk": 0.6e-9, "rises": {}}
+    with pytest.raises(SimulationError, match="no comparator"):
+        latest_decision(data, VDD)
+    data = {"t": np.array([1.8]), "clk": 0.6e-9, "rises": {0: 0.5e-9}}
+    with pytest.raises(SimulationError, match="crossed"):
+        latest_decision(data, VDD)
+
+
+# parsing of the deck's figures
+
+def test_replay_returns_the_offsets_and_timing():
+    result = replay(fake_figures(OFFSETS_V), VDD)
+    assert result["conversions"] == 2 + HALVINGS
+    assert result["resolution_v"] == pytest.approx(FINE_WIDTH_V)
+    assert np.all(np.abs(np.array(result["offsets_v"]) - OFFSETS_V) <= FINE_WIDTH_V / 2)
+    assert result["eval_start_s"] == pytest.approx(1.1e-9)
+    assert result["eval_end_s"] == pytest.approx(10.0e-9)
+    assert result["decide_s"] == pytest.approx(0.9e-9 + 14e-12)
+    assert result["undecided"] == 0
+
+
+def test_replay_adds_the_shift_at_the_comparator():
+    result = replay(fake_figures(OFFSETS_V, shift_v=50e-6), VDD)
+    assert np.all(np.abs(np.array(result["offsets_v"]) - OFFSETS_V) <= FINE_WIDTH_V / 2)
+
+
+def test_replay_rejects_a_trial_the_bisection_did_not_ask_for():
+    figures = fake_figures(OFFSETS_V)
+    figures["c4_trial3"] += 1e-3
+    with pytest.raises(SimulationError, match="conversion 4, comparator 3"):
+        replay(figures, VDD)
+
+
+def test_replay_rejects_eval_after_the_read():
+    figures = fake_figures(OFFSETS_V)
+    figures["c5_eval_fall"] = 11.5e-9
+    with pytest.raises(SimulationError, match="conversion 5: EVAL"):
+        replay(figures, VDD)
+
+
+def test_replay_rejects_missing_and_garbled_figures():
+    figures = fake_figures(OFFSETS_V)
+    del figures["c3_tb7"]
+    with pytest.raises(SimulationError, match="c3_tb7"):
+        replay(figures, VDD)
+
+    figures = fake_figures(OFFSETS_V)
+    figures["c2_t1"] = math.nan
+    with pytest.raises(SimulationError, match="c2_t1"):
+        replay(figures, VDD)
+
+    figures = fake_figures(OFFSETS_V)
+    figures["conversions"] = 2
+    with pytest.raises(SimulationError, match="incomplete"):
+        replay(figures, VDD)
+
+    figures = fake_figures(OFFSETS_V)
+    figures["conversions"] = 8.5
+    with pytest.raises(SimulationError, match="whole conversion count"):
+        replay(figures, VDD)
+
+    figures = fake_figures(OFFSETS_V)
+    figures["failed"] = 1
+    with pytest.raises(SimulationError, match="does not hold"):
+        replay(figures, VDD)
+
+    figures = fake_figures(OFFSETS_V)
+    figures["c6_shift2"] = 2e3
+    with pytest.raises(SimulationError, match="REF2"):
+        replay(figures, VDD)
+
+
+def test_deck_echoes_the_names_that_the_parser_reads():
+    lines = control(1.1)
+    echoed = set(re.findall(r'echo "(\w+) = ', "\n".join(lines)))
+    figures = {name: 0.0 for name in echoed}
+    for number in (1, 2, MAX_CONVERSIONS):
+        data = conversion_figures(figures, number)
+        assert data["t"].shape == (COMPARATORS,)
+    assert len(data["rises"]) == 0
+    assert len(conversion_figures(figures, 1)["rises"]) == COMPARATORS
+    assert sum(line.startswith("tran ") for line in lines) == MAX_CONVERSIONS
+    assert sum(line.startswith("alter vtap") for line in lines) == MAX_CONVERSIONS * COMPARATORS
+
+
+# inputs
+
+def test_inputs_are_checked():
+    taps = [0.925 + 0.025 * k for k in range(COMPARATORS)]
+    check_inputs(1.1, 10, taps, [1000] * COMPARATORS)
+    with pytest.raises(ValueError, match="taps_v"):
+        check_inputs(1.1, 10, taps[:14], [1000] * COMPARATORS)
+    with pytest.raises(ValueError, match="rise"):
+        check_inputs(1.1, 10, taps[::-1], [1000] * COMPARATORS)
+    with pytest.raises(ValueError, match="tap_ohm"):
+        check_inputs(1.1, 10, taps, [1000] * 14 + [0])
+    with pytest.raises(ValueError, match="source_ohm"):
+        check_inputs(1.1, -10, taps, [1000] * COMPARATORS)
+    with pytest.raises(ValueError, match="outside the ladder"):
+        check_inputs(1.5, 10, taps, [1000] * COMPARATORS)
+    with pytest.raises(ValueError):
+        check_inputs("high", 10, taps, [1000] * COMPARATORS)

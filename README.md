@@ -121,7 +121,7 @@ Two commands do the rest of the set-up and run the work:
 | Command | What it does |
 |---|---|
 | `make ramp` | installs the Python packages, then runs the main job: the channel ramp at tt |
-| `make test` | installs the Python packages, then runs the pytest cases of the measurement code |
+| `make test` | installs the Python packages, then runs the pytest cases of the measurement code, the model and its block runs |
 
 Other targets:
 
@@ -133,6 +133,8 @@ Other targets:
 | `make signoff` | runs the whole sign-off of every configuration in signoff/ |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and the input common-mode deck, outside CI, and writes crossings/RESULTS.md |
 | `make late-sweep` | runs all 68 late changes at both push times at tt and ss_hot, outside CI, and writes sweeps/late_sweep.md |
+| `make sine-check` | runs 64 channel conversions of a 453 kHz sine on transistors at tt and ss_hot, outside CI, each against the model at the same sample instants |
+| `make datasheet` | redraws the datasheet's curves in doc/ from the runs of `make signoff` and `make sine-check` |
 
 `bash .ci/run` is what CI runs: the Debian and Python packages, the tests, the generated
 files, `make layout`, `signoff run` on every configuration in signoff/, and the pending
@@ -164,17 +166,20 @@ short bench for each.
 | startup | bias and amplifier with VDD ramped from 0 V in 10 us | bias_ua |
 | offset | one comparator with its isolation on IN and REF and the ladder, trip point by bisection | offset_mv |
 | power | channel at mid-scale over 10 conversions | total_uw |
+| sndr (command) | block runs of this corner and mismatch sample (front end and ladder, the fifteen thresholds bisected together in the quantizer, one comparator's timing and noise), then the model's 4096 conversions of a 450.9 kHz full-scale sine | sndr_db, the block figures, and both encoders' lines and code errors |
+| agreement (command) | the same block runs, the model's ramp and its own transistor ramp of the whole channel (the ramp bench's stimulus and timing) | transition_error_lsb, model_t1 to model_t15, transistor_t1 to transistor_t15 |
 | rom (drawn cells) | ROM and four latches, T and TB through inverters, 16 codes and 7 bubble patterns | rom_code_errors, rom_lines |
 | latch (drawn cells) | one latch written and held | latch_errors |
 
-Three planted faults are patches that `signoff run` applies to a copy of the project,
-rebuilding the layout with `make layout`:
+Four planted faults are patches that `signoff run` applies to a copy of the project,
+rebuilding the layout with `make layout` where the layout changes:
 
 | Fault | Change | Must fail |
 |---|---|---|
 | tests/faults/rom_gating_reference.patch | the T(L-1) device of every parallel pair removed, the reference ROM's gating, in the netlist and the layout | bubble_lines |
 | tests/faults/rom_interlocks_shorted.patch | the three downward interlocks of every line shorted, in the netlist and the layout | late_lines |
 | tests/faults/rom_bitline_contact.patch | one bit device's contact to its bit line left out of the layout | lvs |
+| tests/faults/gain_five.patch | R2 drawn as five units on both sides, a gain of 5 | sndr, through the model |
 
 ## Blocks
 
@@ -190,6 +195,8 @@ rebuilding the layout with `make layout`:
 | Quantizer | spice/sutel_quantizer.spice | fifteen comparators with 50 kOhm, 1 pF isolation on IN and on REF, the ROM and four latches |
 | Channel | spice/sutel_channel.spice | difference amplifier, ladder and quantizer |
 | Wire loads | spice/sutel_wires.spice | estimated capacitance of the wires not drawn yet, placed by each parent |
+| Model | sutel/model.py | the channel by its equations: front end, ladder, comparators with their thresholds, noise, sampling instants and decision times, SUTEL's encoder and a NAND transition detector with a binary ROM |
+| Block runs | sutel/spice.py, sutel/frontend_runs.py, sutel/threshold_runs.py, sutel/comparator_runs.py, sutel/blocks.py | the model's parameters from ngspice runs of the blocks through the sign-off header and netlist |
 
 Devices are sized from the gm/ID and delay tables in sizing/tables, which sizing/gmid.py
 and sizing/delay.py build from ngspice sweeps at the five corners (see sizing/README.md).
@@ -199,6 +206,6 @@ on the way, and doc/design_review.rst the review of the plan.
 
 ## Not built yet
 
-The Python model, the sndr and model_agreement rows, the model fault and the datasheet are
-not built yet. The comparators, ladder and front end are not drawn. Each open item stands
-in signoff/pending with its reason, and CI prints that list.
+The comparators, ladder and front end are not drawn, as the specification asks only for
+the ROM and its latches. Each open item stands in signoff/pending with its reason, and CI
+prints that list.

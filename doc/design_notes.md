@@ -193,6 +193,19 @@ falls to 0.67 uA. It is 28 units (18.8 uA).
 **OTA offset.** A w 1, l 2 mirror gave about 2.5 mV of input offset sigma. It is w 2,
 l 4 (about 1.7 mV, estimated from the kit's coefficients), at a cost of 2 deg of margin.
 
+**Front-end offset took one mismatch sample under the SNDR limit.** The first model runs
+gave 21.8 dB at tt and 22.2 dB at sf_cold for mismatch sample 1, against 25.1 to 25.7 dB
+for samples 2 and 3 (`signoff sim ... sndr --samples 3`). In that sample OUT sat 21 mV
+(0.84 LSB) under nominal at zero input, so the full-scale sine clipped at code 0. A DC
+run of the sample gave 1.6 mV of OTA offset (8 mV at OUT) and a 2 % mismatch between the
+two R2/R1 ratios (13 mV at OUT). The kit's res_high_po body mismatch is 2.06 % / sqrt(W L),
+0.5 % for the W 0.35 unit. The unit is now W 1.41, L 215.6 (0.12 %). Its 33 fF of poly
+capacitance took the phase margin at ff_cold from 61.9 to 56.3 deg, and 72 fF lead
+capacitors across R2 bring it to 68.4 deg (71.5 at tt, 74.3 at ss_hot, 71.9 at sf_cold,
+70.4 at fs_hot). Sample 1 then gave 23.8 dB at tt and 23.9 dB at sf_cold, with OUT 10.5 mV
+under nominal. A mirror load of four times the area took it only to 24.2 dB, for 7 deg of
+margin, and was not kept.
+
 **Slow operating point at ff_cold.** With the comparators latched the stb bench spent
 30 s in gmin stepping. `rshunt=1e12` brought it to 10 s, and the bench now checks the
 operating point before it trusts the AC result, because ngspice gives one after a failed
@@ -201,6 +214,43 @@ operating point.
 **stb control script.** Plot names cannot be built from a variable, a loop counter kept in
 a vector is lost when the plot changes, `<` in `let` is a redirection, and the current
 injection ratio is i/(1 - i). Each was fixed in the bench.
+
+## Model
+
+The model (sutel/model.py) takes every parameter from block runs made by its own bench
+at the same corner and sample: the front end and ladder (sutel/frontend_runs.py), the
+fifteen thresholds bisected together in the quantizer (sutel/threshold_runs.py), and one
+comparator's decision times, sampling instants and noise (sutel/comparator_runs.py).
+
+**Threshold bisection on the default step.** With ngspice's default step control the
+quantizer deck put offsets up to 3.6 mV away from a 10 ps step limit. It runs with
+`trtol=0.5`, which gave the same fifteen offsets as the 10 ps limit for a mismatch sample
+at a quarter of the time points.
+
+**Regeneration is not one exponential.** A fit of t = t0 + tau ln(1 V / v) over 1 mV,
+0.1 mV and 10 uV missed by 110 ps at sf_cold, where decisions took 0.92, 1.65 and 2.70 ns
+(150 ps per e-fold at 1 mV, 460 ps below 30 uV). The model now reads the decision time
+from the measured curve at 3, 1, 0.1 and 0.01 mV, straight between points on ln v, and
+tau is only the slope between the two smallest.
+
+**No flat noise floor at sf_cold.** The comparator's input-referred density was still
+falling at the top of the band, so no floor could be read. The estimate is now the
+density integrated from 1 kHz up to the noise bandwidth 1/(2 t_int), flicker included.
+It is an estimate from .noise at a static operating point (CLK held where the tail
+conducts and the latch has not yet regenerated), because ngspice has no periodic noise
+analysis. It gave 0.64 mV rms at tt and 1.2 to 1.7 mV at sf_cold.
+
+**Model phase at 450 kHz.** The model first took the front end's lag from the 50 % point
+of a small step (43 ns at tt). Against 64 transistor conversions at 453 kHz, 11 codes
+differed by 1. The lag is now the phase delay of the closed-loop response at 450 kHz
+(37 ns at tt), and 2 codes differ. The isolation RC on IN (52 ns at tt) is a filter in the
+model, not a delay, since a step lands about 36 ns before the edge and a sine about
+52 ns.
+
+**Sampling instants ahead of the edge.** A step on IN flips the decision when it lands
+36 ns before the CLK edge at tt, because of the isolation. The comparator's own instant is
+that time plus the isolation's delay, 0.08 to 0.17 ns after the CLK crossing, and the skew
+across the array is under 0.1 ns.
 
 ## Crossings
 
