@@ -92,6 +92,8 @@ def startup_plot(runs, folder):
         supply.plot(time, raw["v(vdd)"], lw=1, label=corner)
         bias.plot(time, raw["i(vprobe)"] * 1e6, lw=1)
     supply.set_ylabel("VDD (V)")
+    # VPROBE holds the copy's drain at 0.9 V, so its body diode conducts while VDD is low
+    bias.set_ylim(-0.5, 1.5)
     bias.set_ylabel("bias copy (uA)")
     bias.set_xlabel("time (us)")
     supply.legend(fontsize=7)
@@ -141,6 +143,55 @@ def output_timing(runs):
         print(f"| {corner} | {min(after) * 1e9:.1f} ns | {max(after) * 1e9:.1f} ns |")
 
 
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def figures_of(log):
+    with open(need(log)) as handle:
+        return {name: float(value) for name, value in FIGURE.findall(handle.read())}
+
+
+def block_table(runs):
+    """Block figures of the agreement runs, which have no mismatch, over the corners."""
+    rows = (("gain", "gain", ""), ("output_at_zero_mv", "OUT at zero input", "mV"),
+            ("bandwidth_mhz", "closed-loop bandwidth", "MHz"),
+            ("slew_rise_v_per_us", "slew, rising", "V/us"),
+            ("slew_fall_v_per_us", "slew, falling", "V/us"), ("zout_ohm", "|Zout| at 1 MHz", "Ohm"),
+            ("noise_rms_mv", "comparator noise (.noise estimate)", "mV rms"),
+            ("decide_1mv_ns", "decision at 1 mV", "ns"), ("tau_ps", "small-signal tau", "ps"),
+            ("skew_ps", "sampling skew, tap 15 against tap 1", "ps"),
+            ("isolation_ns", "isolation time constant", "ns"),
+            ("eval_start_ns", "EVAL start after CLK", "ns"),
+            ("transition_error_lsb", "model against transistors, ramp", "LSB"))
+    values = {corner: figures_of(os.path.join(runs, "spec", "agreement", corner, "command.log"))
+              for corner in CORNERS}
+    print("| Figure | Min | tt | Max | Unit |")
+    print("|---|---|---|---|---|")
+    for key, label, unit in rows:
+        found = {corner: values[corner][key] for corner in CORNERS if key in values[corner]}
+        if len(found) != len(CORNERS):
+            raise SystemExit(f"{key} is missing from an agreement run")
+        low = min(found, key=found.get)
+        high = max(found, key=found.get)
+        print(f"| {label} | {found[low]:.4g} ({low}) | {found['tt']:.4g} | "
+              f"{found[high]:.4g} ({high}) | {unit} |")
+
+
+def sndr_table(runs):
+    """SNDR and both encoders on the model's sine, every corner and sample."""
+    print("| Corner | Sample | SNDR, SUTEL | SNDR, NAND | other than one line, SUTEL / NAND | "
+          "largest code error, SUTEL / NAND | late decisions | OUT at zero input |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        for sample in (1, 2, 3):
+            found = figures_of(os.path.join(runs, "spec", "sndr", f"{corner}_sample_{sample}",
+                                            "command.log"))
+            print(f"| {corner} | {sample} | {found['sndr_db']:.2f} dB | {found['nand_sndr_db']:.2f} dB | "
+                  f"{found['sutel_not_one_line']:.0f} / {found['nand_not_one_line']:.0f} | "
+                  f"{found['sutel_error_lsb']:.0f} / {found['nand_error_lsb']:.0f} | "
+                  f"{found['late_decisions']:.0f} | {found['output_at_zero_mv']:.1f} mV |")
+
+
 def spectrum(codes):
     codes = np.asarray(codes, dtype=float)
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
@@ -149,13 +200,23 @@ def spectrum(codes):
         return 10 * np.log10(power + 1e-30)
 
 
-def sndr_plot(runs, checks, corner, folder):
-    model = np.loadtxt(need(os.path.join(runs, "spec", "sndr", f"{corner}_sample_1", "codes.txt")),
-                       dtype=int)
+def worst_sndr_run(runs):
+    """Corner and sample of the lowest SNDR."""
+    found = {}
+    for corner in CORNERS:
+        for sample in (1, 2, 3):
+            log = os.path.join(runs, "spec", "sndr", f"{corner}_sample_{sample}", "command.log")
+            found[(corner, sample)] = figures_of(log)["sndr_db"]
+    return min(found, key=lambda key: (found[key], key))
+
+
+def sndr_plot(runs, checks, corner, sample, folder):
+    model = np.loadtxt(need(os.path.join(runs, "spec", "sndr", f"{corner}_sample_{sample}",
+                                         "codes.txt")), dtype=int)
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     bins = np.arange(len(model) // 2 + 1) / len(model)
     left.plot(bins, spectrum(model[:, 1]), lw=0.6)
-    left.set_title(f"model, {corner} sample 1, {SINE_CYCLES} cycles", fontsize=8)
+    left.set_title(f"model, {corner} sample {sample}, {SINE_CYCLES} cycles", fontsize=8)
     left.set_xlabel("frequency (fs)")
     left.set_ylabel("dBc")
     left.set_ylim(-90, 5)
@@ -172,13 +233,13 @@ def sndr_plot(runs, checks, corner, folder):
     save(figure, folder, "sndr.png")
 
 
-def encoder_plot(runs, corner, folder):
+def encoder_plot(runs, corner, sample, folder):
     cases = encoder_cases()
     ones = np.array([sum(case) for case in cases])
     sutel = np.array([sutel_code(sutel_lines(case)) for case in cases])
     nand = np.array([nand_code(nand_lines(case)) for case in cases])
-    model = np.loadtxt(need(os.path.join(runs, "spec", "sndr", f"{corner}_sample_1", "codes.txt")),
-                       dtype=int)
+    model = np.loadtxt(need(os.path.join(runs, "spec", "sndr", f"{corner}_sample_{sample}",
+                                         "codes.txt")), dtype=int)
 
     figure, (patterns, sine) = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": [3, 1]})
     index = np.arange(len(cases))
@@ -188,9 +249,17 @@ def encoder_plot(runs, corner, folder):
     patterns.set_xlabel("case (16 thermometer codes, then 40 bubbles)")
     patterns.set_ylabel("code error (LSB)")
     patterns.legend(fontsize=7)
-    errors = [model[:, 2] - model[:, 0], model[:, 1] - model[:, 0]]
-    sine.boxplot(errors, labels=["NAND", "SUTEL"])
-    sine.set_title(f"sine, model, {corner}", fontsize=8)
+    # count each size of error on the sine, for both encoders
+    sizes = np.arange(0, 4)
+    for offset, (column, name) in zip((-0.2, 0.2), ((2, "NAND"), (1, "SUTEL"))):
+        errors = np.abs(model[:, column] - model[:, 0])
+        counts = [np.count_nonzero(errors == size) for size in sizes]
+        sine.bar(sizes + offset, counts, width=0.4, label=name, log=True)
+    sine.set_xticks(sizes)
+    sine.set_xlabel("code error (LSB)")
+    sine.set_ylabel("conversions")
+    sine.set_title(f"sine, model, {corner} sample {sample}", fontsize=8)
+    sine.legend(fontsize=7)
     save(figure, folder, "encoders.png")
 
 
@@ -201,11 +270,15 @@ def main():
     os.makedirs(folder, exist_ok=True)
     ramp_plot(runs, folder)
     output_timing(runs)
+    block_table(runs)
+    sndr_table(runs)
     loop_plot(runs, folder)
     startup_plot(runs, folder)
     offset_plot(runs, folder)
-    sndr_plot(runs, checks, "ss_hot", folder)
-    encoder_plot(runs, "ss_hot", folder)
+    corner, sample = worst_sndr_run(runs)
+    print(f"lowest SNDR at {corner} sample {sample}")
+    sndr_plot(runs, checks, corner, sample, folder)
+    encoder_plot(runs, corner, sample, folder)
 
 
 if __name__ == "__main__":

@@ -25,11 +25,13 @@ code k covers inputs from k to k + 1 LSB.
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of commit 05bb38f
-on 2026-12-23 (45 min 28 s on 8 cores), at the five locked corners. The ROM and the output
+Every figure below comes from one whole `bash .ci/run` on a clean clone of commit d4f6a1b
+on 2026-12-23 (76 min 29 s on 8 cores), at the five locked corners. The ROM and the output
 latches are simulated from their extracted layout (capacitance only) in every bench, and
 the comparators, ladder and front end from their schematics with estimated wire loads. The
-model is not built yet.
+sndr row comes from the channel model, built by its bench from block runs of the same
+corner and mismatch sample, and model_agreement compares that model with a transistor
+ramp of the whole channel. The datasheet (doc/datasheet.md) gives the figures in full.
 
 | Row | Limit | tt | Worst of five corners |
 |---|---|---|---|
@@ -41,12 +43,12 @@ model is not built yet.
 | meta_error: one comparator tied, others beside its threshold | at most 1 LSB | 0 | 0 |
 | meta_lines | exactly 1 | 1 | 1 |
 | meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.016 mV | 3.44 mV (fs_hot) |
-| phase_margin, CLK low and high | at least 55 deg | 65.3 deg | 61.9 deg (ff_cold) |
+| phase_margin, CLK low and high | at least 55 deg | 71.5 deg | 68.4 deg (ff_cold) |
 | bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
 | offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.25 mV | 2.52 mV (ss_hot) |
 | power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 78.9 uW | tt only |
-| sndr at 450 kHz (model) | at least 23 dB | not built | not built |
-| model_agreement on the fifteen transitions | at most 0.3 LSB | not built | not built |
+| sndr at 450.9 kHz, three fixed-seed mismatch samples (model) | at least 23 dB | 23.81 dB | 23.58 dB (fs_hot, sample 1) |
+| model_agreement on the fifteen transitions | at most 0.3 LSB | 0 | 0.125 LSB (ss_hot) |
 
 The project adds rows of its own, all met at every corner in the same run:
 
@@ -62,13 +64,22 @@ The project adds rows of its own, all met at every corner in the same run:
 | rom_code_errors, rom_lines: drawn ROM and latches alone, 16 codes and 7 bubble patterns | 0 readings, 1 line | 0, 1 | 0, 1 |
 | latch_errors: drawn latch alone, written and held | 0 readings | 0 | 0 |
 
+Both configurations end in SIGNOFF PASS in that run: signoff/sutel.toml (30 of 30 rows,
+3 of 3 planted faults) and signoff/sutel_rom.toml (DRC, LVS, extraction, its 4 rows and
+its planted fault). signoff/pending is empty.
+
 The drawn cells have zero DRC errors in KLayout's deck and Magic's full rules and match
 their schematics in LVS: sutel_rom 341 devices in 42.5 x 155.2 um, sutel_latch 14 devices
 in 10.3 x 7.9 um.
 
-The planted gating and interlock faults were caught at every corner, and the bit-line
-contact fault by LVS. The crossings of the specification's ranges and the full sweep of
+The planted gating and interlock faults were caught at every corner, the gain-five fault
+by the sndr row through the model, and the bit-line contact fault by LVS. The crossings of the specification's ranges and the full sweep of
 the 68 late changes are run outside CI; their results are in doc/design_notes.md.
+
+A short transistor run at 450 kHz (`make sine-check`, outside CI, 64 conversions of a
+453.1 kHz full-scale sine with the ROM and latches extracted) gave 25.49 dB at tt and
+25.84 dB at ss_hot, against 26.10 and 26.11 dB from the model at the same sample instants,
+with no code more than 1 apart.
 
 ## The bubble-tolerant encoder
 
@@ -88,6 +99,24 @@ that has already fired, and that line's fallen select node holds it off. A repli
 comparator with full overdrive starts EVAL, 0.9 ns after the clock crosses mid-rail at
 ff_cold (one ngspice run of the quantizer with comparator 8 tied and the ROM extracted),
 and LE rises when EVAL ends.
+
+The model runs a two-input NAND transition detector with a binary ROM on the same
+comparator decisions (sutel/model.py; the sine rows are from the CI run above):
+
+| Codes | Encoder | Conversions with other than one line | Largest code error | SNDR |
+|---|---|---|---|---|
+| 16 thermometer codes and 40 bubble patterns | SUTEL | 0 of 56 | 1 LSB | |
+| | NAND and binary ROM | 40 of 56 | 8 LSB | |
+| one comparator held at its mid level, each of 15 | SUTEL | 0 of 15 | 0 | |
+| | NAND and binary ROM | 15 of 15 | 7 LSB | |
+| model's 450.9 kHz sine, fs_hot sample 1 (4096 conversions) | SUTEL | 0 | 1 LSB | 23.58 dB |
+| | NAND and binary ROM | 0 | 0 | 23.59 dB |
+
+On the sine the NAND encoder is as good as SUTEL. The comparators' offsets are far smaller
+than the 25 mV between taps, so the model's conversions make no bubble, and a decision that
+finishes inside EVAL has resolved before the NAND encoder's ROM is read, where SUTEL keeps
+the earlier reading, 1 LSB from the final count of ones. SUTEL's gating pays off for the
+bubble patterns and a comparator held at its mid level.
 
 ## Layout
 

@@ -40,6 +40,16 @@ changed to win the time back. The likely next steps are fewer coupling capacitor
 ROM's netlist (merging those under 0.1 fF into capacitance to ground) and a cheaper
 bubble bench for the gating fault to aim at.
 
+With the model's benches and the gain-five fault, the whole `bash .ci/run` on a clean
+clone of commit d4f6a1b took 76 min 29 s: 3168 s for the rows of signoff/sutel.toml,
+1288 s for its three planted faults and about 1.5 minutes for signoff/sutel_rom.toml. The
+sndr bench took about 50 s a sample, within its minute. The agreement bench took 1058 to
+1349 s a corner, past its 10-minute aim, because its transistor ramp costs as much as the
+ramp bench (1468 to 1709 s in the same run, eight runs at once). The agreement bench is
+listed after the short benches, so it starts once the ramps are well under way. Listing
+it first would shorten the wall time. The gain-five fault reruns the sndr row (15 runs,
+471 s).
+
 ## Comparator and clock phases
 
 **Replica fell the wrong way after power-up.** The replica first had both gates at VDD and
@@ -238,7 +248,8 @@ falling at the top of the band, so no floor could be read. The estimate is now t
 density integrated from 1 kHz up to the noise bandwidth 1/(2 t_int), flicker included.
 It is an estimate from .noise at a static operating point (CLK held where the tail
 conducts and the latch has not yet regenerated), because ngspice has no periodic noise
-analysis. It gave 0.64 mV rms at tt and 1.2 to 1.7 mV at sf_cold.
+analysis. In the CI run of commit d4f6a1b it gave 0.67 mV rms at tt and 1.11 mV at sf_cold
+without mismatch, and up to 1.67 mV in a mismatch sample at sf_cold.
 
 **Model phase at 450 kHz.** The model first took the front end's lag from the 50 % point
 of a small step (43 ns at tt). Against 64 transistor conversions at 453 kHz, 11 codes
@@ -246,6 +257,19 @@ differed by 1. The lag is now the phase delay of the closed-loop response at 450
 (37 ns at tt), and 2 codes differ. The isolation RC on IN (52 ns at tt) is a filter in the
 model, not a delay, since a step lands about 36 ns before the edge and a sine about
 52 ns.
+
+**Transistor check at 450 kHz.** `make sine-check` ran 64 conversions of a 453.1 kHz
+full-scale sine (29 cycles) through the whole channel, with the ROM and latches extracted,
+after two conversions to settle, at tt and ss_hot (nominal, no mismatch), and the model of
+the same corner at the same sample instants without its noise term:
+
+| Corner | SNDR, transistors | SNDR, model | Largest code difference | Codes that differ |
+|---|---|---|---|---|
+| tt | 25.49 dB | 26.10 dB | 1 | 5 of 64 |
+| ss_hot | 25.84 dB | 26.11 dB | 1 | 3 of 64 |
+
+A 64-sample SNDR is coarse, and each code that differs moves it by a few tenths of a dB.
+Every difference is of one code.
 
 **Sampling instants ahead of the edge.** A step on IN flips the decision when it lands
 36 ns before the CLK edge at tt, because of the isolation. The comparator's own instant is
