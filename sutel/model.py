@@ -126,7 +126,9 @@ class Comparators:
     IN reaches each comparator through an RC of time constant isolation, and comparator k
     samples at its own instant after CLK crosses mid-rail. It reads one when the sampled
     input exceeds its threshold, and a decision of overdrive v is complete at t(v), read
-    from the measured curve on a logarithmic scale of v.
+    from the measured curve on a logarithmic scale of v. The noise added to each decision is
+    an estimate from .noise at a static operating point, because ngspice has no periodic
+    noise analysis and its devices are silent in transient.
     """
 
     thresholds: tuple

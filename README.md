@@ -47,7 +47,7 @@ ramp of the whole channel. The datasheet (doc/datasheet.md) gives the figures in
 | bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
 | offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.25 mV | 2.52 mV (ss_hot) |
 | power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 78.9 uW | tt only |
-| sndr at 450.9 kHz, three fixed-seed mismatch samples (model) | at least 23 dB | 23.81 dB | 23.58 dB (fs_hot, sample 1) |
+| sndr at 450.9 kHz, three fixed-seed mismatch samples (model, comparator noise an estimate from .noise) | at least 23 dB | 23.81 dB | 23.58 dB (fs_hot, sample 1) |
 | model_agreement on the fifteen transitions | at most 0.3 LSB | 0 | 0.125 LSB (ss_hot) |
 
 The project adds rows of its own, all met at every corner in the same run:
