@@ -76,8 +76,9 @@ The planted gating and interlock faults were caught at every corner, the gain-fi
 by the sndr row through the model, and the bit-line contact fault by LVS. The crossings of the specification's ranges and the full sweep of
 the 68 late changes are run outside CI; their results are in doc/design_notes.md.
 
-A short transistor run at 450 kHz (`make sine-check`, outside CI, 64 conversions of a
-453.1 kHz full-scale sine with the ROM and latches extracted) gave 25.49 dB at tt and
+A short transistor run at 450 kHz (`make sine-check` on the tree of commit d4f6a1b,
+outside CI, 64 conversions of a 453.1 kHz full-scale sine, schematic with the ROM and
+latches extracted, no mismatch) gave 25.49 dB at tt and
 25.84 dB at ss_hot, against 26.10 and 26.11 dB from the model at the same sample instants,
 with no code more than 1 apart.
 
@@ -216,7 +217,7 @@ rebuilding the layout with `make layout` where the layout changes:
 |---|---|---|
 | Bias | spice/sutel_bias.spice | beta-multiplier reference with a res_high_po resistor and start-up, 0.94 uA at tt |
 | OTA | spice/sutel_ota.spice | two-stage Miller, PMOS input pair, MIM Cc with a res_high_po nulling resistor |
-| Difference amplifier | spice/sutel_frontend.spice | bias, OTA and four resistors from one 50 kOhm unit (R2 is four units) |
+| Difference amplifier | spice/sutel_frontend.spice | bias, OTA and four resistors from one 50 kOhm W 1.41 unit (R2 is four units), 72 fF MIM lead capacitors across R2 |
 | Ladder | spice/sutel_ladder.spice | sixteen 2.5 kOhm res_high_po units, 1 pF MIM on every tap |
 | Comparator | spice/sutel_comparator.spice | StrongARM, a split sense stage on each output, T and TB from one side through an isolation buffer, copies of their loads on the other |
 | ROM | spice/sutel_rom.spice, layout/sutel_layout.py | sixteen select lines, word lines, four bit lines with keepers, replica comparator and clock phases, drawn |

@@ -145,7 +145,7 @@ detector (line L for t(L) . /t(L+1)) feeding a binary ROM whose bit lines read t
 the selected words, so that lines 10 and 13 together read as 8. A comparator left at its
 mid level is read as one by its own gate and as zero by the gate below. The pattern rows
 come from the encoders' logic alone (sutel/model.py), and the sine rows from the model's
-comparators at fs_hot, mismatch sample 1 (the lowest SNDR of the fifteen sndr runs),
+comparators in the sndr bench of the CI run of commit d4f6a1b, at fs_hot, mismatch sample 1 (the lowest SNDR of the fifteen sndr runs),
 with bubbles from offset, noise, skew and late decisions.
 
 | Codes | Encoder | Conversions with other than one line | Largest code error | SNDR |
@@ -189,8 +189,8 @@ fs_hot (startup bench).
 ## Offset, SNDR and agreement with the model
 
 The comparator offset at the ladder node, untrimmed, has a sigma of 2.25 mV at tt and
-2.52 mV at ss_hot, the worst corner, over 30 fixed-seed mismatch samples (offset bench,
-schematic). The specification allows 5 mV, and 3 mV is its stretch goal.
+2.52 mV at ss_hot, the worst corner, over 30 fixed-seed mismatch samples (offset bench in
+the CI run of commit d4f6a1b, schematic). The specification allows 5 mV, and 3 mV is its stretch goal.
 
 SNDR comes from the model, with each mismatch sample's thresholds bisected in the
 quantizer on transistors, the front end's gain, offset, bandwidth, phase delay and slew
@@ -198,7 +198,8 @@ from its own block runs, and the comparators' sampling instants, decision times 
 from a one-comparator run, all at the same corner and sample. The noise is an estimate
 from .noise at a static operating point, because ngspice has no periodic noise analysis.
 The model converts 4096 samples of a 450.9 kHz full-scale sine (1847 cycles). The
-specification asks for 23 dB at the worst corner, against 25.8 dB ideal.
+specification asks for 23 dB at the worst corner, against 25.8 dB ideal. The table gives
+the sndr bench's figures in the CI run of commit d4f6a1b (model).
 
 | Corner | Sample 1 | Sample 2 | Sample 3 |
 |---|---|---|---|
@@ -214,12 +215,14 @@ are untrimmed, so a full-scale input can clip at one end of the scale by that mu
 
 The model and the transistors agree on all fifteen transition levels of the ramp. The
 agreement bench builds the model at each corner and compares its ramp with its own
-transistor ramp of the whole channel, read on the same 1/8 LSB steps. The largest
+transistor ramp of the whole channel (schematic, with the ROM and latches extracted),
+read on the same 1/8 LSB steps. In the CI run of commit d4f6a1b the largest
 difference is 0 at tt, ff_cold, sf_cold and fs_hot and 0.125 LSB (one step, levels 3
 to 11) at ss_hot, against the specification's 0.3 LSB.
 
-A transistor check at 450 kHz (`make sine-check`, outside CI) ran 64 conversions of a
-453.1 kHz full-scale sine through the whole channel at tt and ss_hot and compared them
+A transistor check at 450 kHz (`make sine-check` on the tree of commit d4f6a1b, outside
+CI) ran 64 conversions of a 453.1 kHz full-scale sine through the whole channel
+(schematic, with the ROM and latches extracted, no mismatch) at tt and ss_hot and compared them
 with the model at the same sample instants:
 
 | Corner | SNDR, transistors | SNDR, model | Largest code difference |

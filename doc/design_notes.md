@@ -161,7 +161,9 @@ the word-line inverter at 0.83 V (0.7 V) and the latch's bit-line sense at 0.68 
 meta run read it as zero. Each comment now gives the measured value.
 
 **Control-language traps.** A node named `le` cannot be probed, because `le` is an
-operator. A vector substituted into a node name must be written `{$name}`. A negative
+operator. A vector substituted into a node name must be written `{$name}`, and a file name
+such as `stb_clk$clk_high.raw` is read as a variable with a modifier, so the stb bench names
+its two records in an if. A negative
 number inside an `alter` vector is read as a subtraction unless it is in parentheses.
 
 **Comparator kick.** The tap recovers from the sampling kick faster than the isolated IN
@@ -252,14 +254,15 @@ analysis. In the CI run of commit d4f6a1b it gave 0.67 mV rms at tt and 1.11 mV 
 without mismatch, and up to 1.67 mV in a mismatch sample at sf_cold.
 
 **Model phase at 450 kHz.** The model first took the front end's lag from the 50 % point
-of a small step (43 ns at tt). Against 64 transistor conversions at 453 kHz, 11 codes
+of a small step (43 ns at tt). Against 64 transistor conversions at 453 kHz (the sine
+check at tt, schematic with the ROM and latches extracted), 11 codes
 differed by 1. The lag is now the phase delay of the closed-loop response at 450 kHz
 (37 ns at tt), and 2 codes differ. The isolation RC on IN (52 ns at tt) is a filter in the
 model, not a delay, since a step lands about 36 ns before the edge and a sine about
 52 ns.
 
-**Transistor check at 450 kHz.** `make sine-check` ran 64 conversions of a 453.1 kHz
-full-scale sine (29 cycles) through the whole channel, with the ROM and latches extracted,
+**Transistor check at 450 kHz.** `make sine-check`, on the tree of commit d4f6a1b, ran 64
+conversions of a 453.1 kHz full-scale sine (29 cycles) through the whole channel, with the ROM and latches extracted,
 after two conversions to settle, at tt and ss_hot (nominal, no mismatch), and the model of
 the same corner at the same sample instants without its noise term:
 
@@ -270,6 +273,16 @@ the same corner at the same sample instants without its noise term:
 
 A 64-sample SNDR is coarse, and each code that differs moves it by a few tenths of a dB.
 Every difference is of one code.
+
+**A looser trtol for the agreement ramp.** To bring the agreement bench toward its
+10-minute aim, twelve conversions around transition 8 at tt were run with the extracted ROM
+at several options. `trtol=7` took half the time but gave code 10 where `trtol=1` gave 7
+and 8, and `trtol=3` gave the same codes for only 28 % less time. The agreement ramp keeps
+the ramp bench's `trtol=1`, and the bench stays past its aim.
+
+**Ramp count in the first agreement run.** The first agreement run at tt failed after its
+transistor ramp, because it expected 140 whole conversions where the record holds 141,
+as the ramp bench reads it. The check now expects one conversion a step.
 
 **Sampling instants ahead of the edge.** A step on IN flips the decision when it lands
 36 ns before the CLK edge at tt, because of the isolation. The comparator's own instant is
