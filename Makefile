@@ -7,7 +7,7 @@ RUNS ?= build/signoff/sutel
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.deps
 
-.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings late-sweep sine-check datasheet
+.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings reference-impedance late-sweep sine-check datasheet
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -47,6 +47,10 @@ signoff: $(STAMP)
 crossings: layout
 	$(PYTHON) -m pytest -q crossings
 	$(PYTHON) crossings/run.py
+
+# channel with 50 Ohm, 100 Ohm and 1 kOhm reference sources at tt, outside CI
+reference-impedance: layout
+	signoff sim crossings/crossings.toml common_mode --corner tt --at rref=50,100,1000 --out build/reference_impedance
 
 # all 68 late changes at both push times, tt and ss_hot, outside CI
 late-sweep: layout

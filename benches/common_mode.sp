@@ -2,11 +2,14 @@
 .include ../spice/sutel_channel.spice
 
 * supplies and references with source impedance
+* rref is 50 Ohm as in every channel bench. make reference-impedance raises it to 100 Ohm
+* and 1 kOhm.
+.param rref=50
 VDD vdd 0 {vdd}
 VREFS vref_source 0 0.9
-RREF vref_source vref 50
+RREF vref_source vref {rref}
 VREFHS vrefh_source 0 1.3
-RREFH vrefh_source vrefh 50
+RREFH vrefh_source vrefh {rref}
 
 * clock, 1 ns edges through 50 Ohm, first rise at 0.2 us
 VCLK clk_source 0 pulse(0 {vdd} 0.2u 1n 1n 499n 1u)
@@ -86,7 +89,8 @@ RINN inn_source inn 5
 XCH vdd 0 inp inn vref vrefh clk d0 d1 d2 d3 sutel_channel
 
 .option reltol=1e-3 trtol=1
-.save v(clk) v(d0) v(d1) v(d2) v(d3) v(vref) v(xch.vout)
+.save v(clk) v(d0) v(d1) v(d2) v(d3) v(vref) v(vrefh) v(xch.vout)
++ v(xch.tap1) v(xch.tap8) v(xch.tap15)
 .tran 1n 32.25u 0 20n
 
 .control

@@ -16,6 +16,9 @@ LSB_MV = 6.25
 VOUT_LSB = 0.025
 VOUT_STROBE = 2e-9      # before each rising CLK edge, ahead of the sampling kick
 CODES = 16
+VREF_SOURCE = 0.9
+VREFH_SOURCE = 1.3
+TAPS = (1, 8, 15)
 
 # codes run up at 0 mV, then down at 50 mV, as in the deck's sources
 HALVES = (("cm0", 0.0, list(range(CODES))), ("cm50", 50.0, list(reversed(range(CODES)))))
@@ -33,6 +36,38 @@ def centre_errors(time, vout, vref, edges, codes):
     if np.isnan(level).any():
         raise ValueError("VOUT or VREF is NaN at a strobe")
     return level / VOUT_LSB - (np.asarray(codes) + 0.5)
+
+
+def tap_thresholds(time, tap, vref, edges, index):
+    """A tap above VREF in input LSB, averaged over the strobes before each sampling edge.
+
+    VOUT follows VREF one for one at DC, so this is the input at which the tap's comparator
+    trips, and a source impedance that shrinks the span shows as a shift from the tap's index.
+    """
+    time = np.asarray(time, dtype=float)
+    strobes = np.asarray(edges, dtype=float) - VOUT_STROBE
+    if len(strobes) == 0:
+        raise ValueError("no sampling edge to strobe the taps at")
+    if np.any(strobes < time[0]) or np.any(strobes > time[-1]):
+        raise ValueError("a tap strobe lies outside the record")
+    level = np.interp(strobes, time, np.asarray(tap, dtype=float) - np.asarray(vref, dtype=float))
+    if np.isnan(level).any():
+        raise ValueError(f"tap {index} or VREF is NaN at a strobe")
+    return float(np.mean(level)) / VOUT_LSB
+
+
+def reference_figures(raw, edges):
+    """Reference pins against their sources, and each probed tap's shift from its index."""
+    strobes = np.asarray(edges, dtype=float) - VOUT_STROBE
+    vref = float(np.mean(np.interp(strobes, raw["time"], raw["v(vref)"])))
+    vrefh = float(np.mean(np.interp(strobes, raw["time"], raw["v(vrefh)"])))
+    figures = {"vref_rise_mv": (vref - VREF_SOURCE) * 1e3,
+               "vrefh_fall_mv": (VREFH_SOURCE - vrefh) * 1e3,
+               "span_mv": (vrefh - vref) * 1e3}
+    for index in TAPS:
+        level = tap_thresholds(raw["time"], raw[f"v(xch.tap{index})"], raw["v(vref)"], edges, index)
+        figures[f"tap{index}_shift_lsb"] = level - index
+    return figures
 
 
 def main():
@@ -63,6 +98,10 @@ def main():
         print(f"{name}_code_errors = {wrong}")
         print(f"{name}_vout_error_lsb = {worst(errors):.4f}")
         first += len(codes)
+
+    # reference pins and tap thresholds
+    for name, value in reference_figures(raw, edges[:-1]).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -67,3 +67,32 @@ def test_nan_fails():
 def test_count_mismatch_fails():
     with pytest.raises(ValueError):
         post.centre_errors(TIME, staircase([0.5] * 4), VREF, EDGES, [0, 0, 0])
+
+
+def test_tap_on_its_index_gives_zero_shift():
+    tap = VREF + 15 * post.VOUT_LSB
+    assert post.tap_thresholds(TIME, tap, VREF, EDGES, 15) - 15 == pytest.approx(0, abs=1e-9)
+
+
+def test_shrunk_span_shifts_tap_down():
+    # 16.5 mV less span moves tap 15 by 15/16 of it, 0.62 LSB
+    vref = VREF + 0.0065
+    tap = vref + 15 / 16 * (0.4 - 0.0165)
+    shift = post.tap_thresholds(TIME, tap, vref, EDGES, 15) - 15
+    assert shift == pytest.approx(-0.61875, abs=1e-6)
+
+
+def test_tap_outside_record_fails():
+    with pytest.raises(ValueError):
+        post.tap_thresholds(TIME[:1000], VREF[:1000], VREF[:1000], EDGES, 1)
+
+
+def test_tap_nan_fails():
+    tap = np.full_like(TIME, np.nan)
+    with pytest.raises(ValueError):
+        post.tap_thresholds(TIME, tap, VREF, EDGES, 8)
+
+
+def test_no_edge_fails():
+    with pytest.raises(ValueError):
+        post.tap_thresholds(TIME, VREF, VREF, [], 8)
