@@ -32,8 +32,8 @@ XR2N1 MINUS N1 VSS sutel_frontend_unit
 XR2N2 N1 N2 VSS sutel_frontend_unit
 XR2N3 N2 N3 VSS sutel_frontend_unit
 XR2N4 N3 OUT VSS sutel_frontend_unit
-XCFP PLUS VREF sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCFN MINUS OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCFP PLUS VREF sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCFN MINUS OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 XWP PLUS VSS sutel_wire_amplifier
 XWM MINUS VSS sutel_wire_amplifier
 XWB VBP VSS sutel_wire_amplifier

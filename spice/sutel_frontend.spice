@@ -31,12 +31,12 @@ XR2N3 N2 N3 VSS sutel_frontend_unit
 XR2N4 N3 OUT VSS sutel_frontend_unit
 
 * lead capacitors across R2
-* 72 fF puts a zero at 11 MHz across R2. The wide units carry 33 fF of poly capacitance each
-* (0.106 fF/um2), whose lag along the gain network took the phase margin at ff_cold from
-* 61.9 to 56.3 degrees. With the lead capacitors it is 68.4 degrees there (stb). The PLUS
-* side has its copy to keep the common-mode rejection at high frequency.
-XCFP PLUS VREF sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCFN MINUS OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 0.35 pF across R2 matches R1 against the input pair's gate capacitance (R1 C_in = R2 C_f),
+* so the feedback ratio stays flat past the crossover. The same capacitor sets a signal pole
+* with R2, so a larger one buys margin at the cost of bandwidth (1.8 MHz at tt, 1.3 MHz at
+* ss_hot). The PLUS side has its copy to keep the common-mode rejection at high frequency.
+XCFP PLUS VREF sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCFN MINUS OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * wire loads
 XWP PLUS VSS sutel_wire_amplifier

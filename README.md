@@ -217,7 +217,7 @@ rebuilding the layout with `make layout` where the layout changes:
 |---|---|---|
 | Bias | spice/sutel_bias.spice | beta-multiplier reference with a res_high_po resistor and start-up, 0.94 uA at tt |
 | OTA | spice/sutel_ota.spice | two-stage Miller, PMOS input pair, MIM Cc with a res_high_po nulling resistor |
-| Difference amplifier | spice/sutel_frontend.spice | bias, OTA and four resistors from one 50 kOhm W 1.41 unit (R2 is four units), 72 fF MIM lead capacitors across R2 |
+| Difference amplifier | spice/sutel_frontend.spice | bias, OTA and four resistors from one 50 kOhm W 1.41 unit (R2 is four units), 0.35 pF MIM lead capacitors across R2 |
 | Ladder | spice/sutel_ladder.spice | sixteen 2.5 kOhm res_high_po units, 1 pF MIM on every tap |
 | Comparator | spice/sutel_comparator.spice | StrongARM, a split sense stage on each output, T and TB from one side through an isolation buffer, copies of their loads on the other |
 | ROM | spice/sutel_rom.spice, layout/sutel_layout.py | sixteen select lines, word lines, four bit lines with keepers, replica comparator and clock phases, drawn |

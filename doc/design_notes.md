@@ -227,6 +227,95 @@ operating point.
 a vector is lost when the plot changes, `<` in `let` is a redirection, and the current
 injection ratio is i/(1 - i). Each was fixed in the bench.
 
+**Front-end offset took fs_hot samples close to the SNDR limit.** The sndr bench over 30
+fixed-seed samples at fs_hot, on the sizing above (model), gave 22.998 to 25.591 dB, with
+sample 26 under 23 dB and five samples under 24 dB. The front end's output at zero input
+had a sigma of 7.3 mV over those samples, and every sample under 24 dB sat at least 9.7 mV
+from nominal, so the full-scale sine clipped at one end. The frontend_offset bench
+(benches/frontend_offset.sp, the difference amplifier alone with the channel's load and
+sources, OUT - VREF - 4 (INP - INN) at mid-scale) now holds the output offset to 4.5 mV
+sigma over 30 samples at every corner, so that 13 mV is about 3 sigma. Before the change it
+gave, on the schematic with 30 samples:
+
+| Corner | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Offset sigma, W 20 L 2 pair, W 2 L 4 mirror | 7.62 mV | 7.67 mV | 7.45 mV | 7.74 mV | 7.35 mV |
+
+Four times the gate area on the pair alone (W 40 L 4) or on the mirror alone (W 4 L 8)
+each gave 6.09 mV at tt on the same seeds. The pair and the mirror therefore gave about
+5.3 mV each at OUT and the gain network's ratio about 1.5 mV. The attempts are listed with
+the offset sigma at tt (30 samples) and the phase margin of the stb bench (worse clock
+phase). Cc and the lead capacitors are MIM squares of the side given (6 um is 77 fF, 10 um
+0.21 pF, 12 um 0.30 pF, 13 um 0.35 pF, 14 um 0.40 pF, 16 um 0.52 pF, from the kit's area
+and perimeter coefficients).
+
+| Pair | Mirror | Cc | Lead capacitors | Offset sigma, tt | Phase margin |
+|---|---|---|---|---|---|
+| W 40 L 4 | W 4 L 8 | 10 um | 6 um | 3.80 mV | not run |
+| W 60 L 4 | W 4 L 12 | 10 um | 6 um | 2.95 mV | 27.7 deg tt, 19.8 deg ff_cold |
+| W 60 L 4 | W 2 L 4 | 10 um | 6 um | 5.70 mV | 38.1 deg tt |
+| W 20 L 2 | W 4 L 12 | 10 um | 6 um | | 59.0 deg tt |
+| W 60 L 4 | W 2 L 4 | 10 um | 10, 12, 14 um | | 55.3, 63.7, 69.8 deg tt |
+| W 60 L 4 | W 2 L 8 | 10 um | 14 um | 3.48 mV | 64.3 deg tt, 56.8 deg ff_cold |
+| W 60 L 4 | W 2 L 12, W 3 L 12, W 4 L 12, W 2 L 16 | 10 um | 14 um | 2.97, 2.96, 2.95, 2.80 mV | 58.8, 57.6, 56.7, 54.2 deg tt |
+| W 60 L 4 | W 2 L 8 | 12 um | 16 um | 3.48 mV | 73.6 deg tt, 66.7 deg ff_cold |
+| W 40 L 4 | W 1 L 16 | 10 or 12 um | 8 or 10 um | 3.31 mV | 38.6 to 52.9 deg ff_cold |
+| W 40 L 4 | W 1 L 16, tail doubled | 14 or 16 um | 8 or 10 um | | no operating point at tt |
+| W 80 L 4 | W 2 L 8 | 12 um | 16, 18 um | 3.29 mV | 59.1, 61.3 deg ff_cold |
+| W 60 L 4 | W 2 L 8 | 14 um | 13 um | 3.48 mV | 71.2 deg tt, 64.4 deg ff_cold (kept) |
+
+The pair's 0.96 pF of gate capacitance (ngspice operating point at tt) at PLUS and MINUS
+lags the feedback through R1, which took the margin from 71.5 to 38.1 deg at tt. Lead
+capacitors that keep R1 C_in = R2 C_f hold the feedback ratio flat past the crossover, and
+the PLUS side keeps its copy. The pair's higher gm and the lead capacitors raised the
+crossover (4.2 to 4.9 MHz at ff_cold), so Cc grew to bring it back. The mirror's pole sets
+how far its area can grow: every L 12 um mirror cost 5 to 8 deg against L 8 um. With the
+tail current doubled to move that pole up, the W 1 L 16 mirror needed so much more gate
+voltage than N6 that the operating point was lost. The pair runs at gm/ID 16.7 and the
+mirror at 7.5 (ngspice operating point at tt).
+
+**Lead capacitors halved the front end's bandwidth.** The sizing first kept (12 um Cc,
+16 um lead capacitors) met every row but put a signal pole at 1/(2 pi R2 C_f), 1.5 MHz at
+tt, where the front end had 3.6 MHz. Its sndr run at fs_hot over 10 samples gave 24.483 to
+25.707 dB (model). An AC run of the difference amplifier with the channel's load (a scratch
+deck from benches/frontend_offset.sp with an AC source on the shunt current, not kept)
+gave the trade between bandwidth and margin with the W 60 L 4 pair and W 2 L 8 mirror:
+
+| Cc | Lead capacitors | Bandwidth at tt | Phase margin at ff_cold |
+|---|---|---|---|
+| 12 um | 16 um | 1.49 MHz | 66.7 deg |
+| 15 um | 13 um | 1.67 MHz | 66.5 deg |
+| 14 um | 13 um | 1.83 MHz | 64.4 deg |
+| 13 um | 13 um | 2.00 MHz | 62.1 deg |
+| 14 um | 12 um | 2.00 MHz | 61.1 deg |
+| 13 um | 12 um | 2.20 MHz | 58.7 deg |
+| 12 um | 12 um | 2.43 MHz | 56.2 deg |
+
+A W 40 L 4 pair moves the trade by about 0.4 MHz (2.61 MHz at tt with 59.1 deg at
+ff_cold), for 3.87 mV of offset sigma at tt. The sndr bench with no mismatch at ss_hot,
+the slowest corner, gave 26.005 dB before the change, 25.551 dB with 14 um and 13 um and
+25.866 dB with 13 um and 12 um (model). The kept sizing is 14 um Cc and 13 um lead
+capacitors, for 9 deg of margin over the specification's 55 deg at ff_cold, at a cost of
+about 0.45 dB of SNDR at ss_hot.
+
+After the change (pair W 60 L 4, mirror W 2 L 8, Cc 0.40 pF, 0.35 pF lead capacitors), on
+the schematic:
+
+| Corner | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Offset sigma, 30 samples | 3.48 mV | 3.47 mV | 3.45 mV | 3.65 mV | 3.29 mV |
+| Phase margin, both clock phases | 71.2 deg | 76.9 deg | 64.4 deg | 73.2 deg | 66.7 deg |
+| Loop crossover | 1.93 MHz | 1.56 MHz | 2.51 MHz | 1.56 MHz | 2.44 MHz |
+| Closed-loop bandwidth (scratch AC run) | 1.83 MHz | 1.32 MHz | 2.66 MHz | 1.43 MHz | 2.46 MHz |
+| Same before the change | 3.57 MHz | 2.72 MHz | 4.91 MHz | 2.82 MHz | 4.68 MHz |
+| Gain at 450 kHz against DC | -0.11 dB | -0.29 dB | -0.01 dB | -0.19 dB | -0.04 dB |
+| Output offset at mid-scale, no mismatch | -1.10 mV | -1.84 mV | -0.72 mV | -0.64 mV | -2.71 mV |
+
+The longer mirror moved the systematic offset at fs_hot from -1.69 to -2.71 mV (Y now sits
+0.17 V above X there), which is small against the sigma. The second stage and its 28 bias
+units were not changed, so the slew current into the load and R2 is as before, and the
+first stage slews Cc at 9.5 V/us at tt. bias_startup was unchanged (0.674 uA at sf_cold).
+
 ## Model
 
 The model (sutel/model.py) takes every parameter from block runs made by its own bench
