@@ -316,6 +316,15 @@ The longer mirror moved the systematic offset at fs_hot from -1.69 to -2.71 mV (
 units were not changed, so the slew current into the load and R2 is as before, and the
 first stage slews Cc at 9.5 V/us at tt. bias_startup was unchanged (0.674 uA at sf_cold).
 
+With the kept sizing the sndr bench at fs_hot (model, block runs on the schematic with the
+ROM and latches extracted) gave 24.375 to 25.655 dB over 10 fixed-seed samples (median
+25.40 dB, none under 24 dB), with the front end's output at zero input at 3.38 mV sigma.
+Samples 1 to 3 gave 24.375, 25.655 and 25.585 dB. The lowest, sample 1, sat 6.1 mV under
+the median output at zero input. The 30-sample run at tt and fs_hot (`make sndr-yield`)
+was not made on this tree. Its target was run once with 3 samples at tt (24.825 to
+25.818 dB). With the gain-five patch applied, the sndr bench at tt with no mismatch gave
+15.657 dB and a gain of 5.0002, so that planted fault is still caught.
+
 ## Model
 
 The model (sutel/model.py) takes every parameter from block runs made by its own bench
