@@ -4,10 +4,13 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= ramp
 RUNS ?= build/signoff/sutel
+SNDR_YIELD_CORNERS ?= tt fs_hot
+SAMPLES ?= 30
+JOBS ?= 2
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.deps
 
-.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings late-sweep sine-check datasheet
+.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings late-sweep sine-check sndr-yield datasheet
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -60,6 +63,20 @@ sine-check: layout
 	mkdir -p build/sine_check
 	signoff sim sweeps/sine_check.toml sine_check --corner tt --out build/sine_check/tt > build/sine_check/tt.log
 	signoff sim sweeps/sine_check.toml sine_check --corner ss_hot --out build/sine_check/ss_hot > build/sine_check/ss_hot.log
+
+# sndr over fixed-seed mismatch samples at tt and the worst corner, outside CI
+# A missed sample makes signoff sim exit non-zero, so the loop goes on and the script
+# fails instead when a sample left no figure.
+sndr-yield: layout
+	rm -rf build/sndr_yield
+	mkdir -p build/sndr_yield
+	@for corner in $(SNDR_YIELD_CORNERS); do \
+	  echo "sndr at $$corner, $(SAMPLES) samples"; \
+	  signoff sim signoff/sutel.toml sndr --corner $$corner --samples $(SAMPLES) -j $(JOBS) \
+	    --out build/sndr_yield/$$corner > build/sndr_yield/$$corner.log 2>&1 \
+	    || echo "signoff sim exited non-zero at $$corner (a missed sample or a failed run)"; \
+	done
+	$(PYTHON) sweeps/sndr_yield.py build/sndr_yield sweeps/sndr_yield.md $(SAMPLES) $(SNDR_YIELD_CORNERS)
 
 # datasheet curves from the runs of make signoff and make sine-check, committed
 datasheet: $(STAMP)

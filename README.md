@@ -164,6 +164,7 @@ Other targets:
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and the input common-mode deck, outside CI, and writes crossings/RESULTS.md |
 | `make late-sweep` | runs all 68 late changes at both push times at tt and ss_hot, outside CI, and writes sweeps/late_sweep.md |
 | `make sine-check` | runs 64 channel conversions of a 453 kHz sine on transistors at tt and ss_hot, outside CI, each against the model at the same sample instants |
+| `make sndr-yield` | runs the sndr bench over 30 fixed-seed mismatch samples at tt and fs_hot (the corners are `SNDR_YIELD_CORNERS`, the count `SAMPLES`), outside CI, and writes sweeps/sndr_yield.md |
 | `make datasheet` | redraws the datasheet's curves in doc/ from the runs of `make signoff` and `make sine-check` |
 
 `bash .ci/run` is what CI runs: the Debian and Python packages, the tests, the generated
@@ -195,6 +196,7 @@ short bench for each.
 | stb | difference amplifier loaded by the comparator array, CLK held low and high | pm_deg, gbw_mhz, dc_loop_gain_db |
 | startup | bias and amplifier with VDD ramped from 0 V in 10 us | bias_ua |
 | offset | one comparator with its isolation on IN and REF and the ladder, trip point by bisection | offset_mv |
+| frontend_offset | difference amplifier with the input wire, fifteen isolation branches and the ladder, at mid-scale | offset_mv, OUT - VREF - 4 (INP - INN) |
 | power | channel at mid-scale over 10 conversions | total_uw |
 | sndr (command) | block runs of this corner and mismatch sample (front end and ladder, the fifteen thresholds bisected together in the quantizer, one comparator's timing and noise), then the model's 4096 conversions of a 450.9 kHz full-scale sine | sndr_db, the block figures, and both encoders' lines and code errors |
 | agreement (command) | the same block runs, the model's ramp and its own transistor ramp of the whole channel (the ramp bench's stimulus and timing) | transition_error_lsb, model_t1 to model_t15, transistor_t1 to transistor_t15 |
