@@ -18,3 +18,10 @@ The step starts at time zero from an uncharged capacitor (`uic`), so `v(out)` is
 1 - exp(-1) at 1 us, and the AC magnitude of `v(out)` is 1/sqrt(2) at the corner. The
 truncated and garbled copies are made from these files in the same way, and a test fails
 if ngspice cannot write them.
+
+`sndr_yield/` is a small copy of what `signoff sim signoff/sutel.toml sndr --corner tt
+--samples 5 --out DIR` leaves, written by hand for tests/test_sndr_yield.py: spec/values.csv
+with one sndr row a sample, each sample's command.log, and the summary log beside the
+folder. Four of the five samples meet 23 dB (sample 4 sits exactly on it), the median is
+24.21 dB, and the worst is sample 2 at 22.87 dB with its output at zero input 16.92 mV over
+the median. The tests copy the folder and damage the copy for the failing cases.
