@@ -1,6 +1,7 @@
 * SUTEL comparator offset by trip-point bisection
 .include ../spice/sutel_quantizer.spice
 .include ../spice/sutel_ladder.spice
+.include ../spice/sutel_rail_load.spice
 
 * supply and clock
 * Every trial starts from its own operating point and sees one rising edge. That matches the
@@ -28,16 +29,8 @@ XISOREF ref refk 0 sutel_quantizer_isolation
 
 XDUT vdd 0 clk ink refk t tb sutel_comparator
 
-* T rail and its three ROM gates
-XWT t 0 sutel_wire_rail
-XMT1 0 t t1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2 t1 t t2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 t2 t 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* TB rail and its two weak ROM gates
-XWTB tb 0 sutel_wire_rail
-XMTB1 0 tb tb1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTB2 tb1 tb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* T and TB loaded as in the channel
+XLOAD t tb 0 sutel_rail_load
 
 .save v(t) v(ref)
 

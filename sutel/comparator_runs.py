@@ -9,7 +9,7 @@ import numpy as np
 
 from .spice import Corner, SimulationError, simulate
 
-LEVELS = ("sutel_quantizer.spice", "sutel_ladder.spice")
+LEVELS = ("sutel_quantizer.spice", "sutel_ladder.spice", "sutel_rail_load.spice")
 
 # ladder
 REFL_V = 0.9
@@ -228,17 +228,7 @@ XWREF ref 0 sutel_wire_tap
 XISOREF ref refk 0 sutel_quantizer_isolation
 
 XDUT vdd 0 clk ink refk t tb sutel_comparator
-
-* T rail and its three ROM gates
-XWT t 0 sutel_wire_rail
-XMT1 0 t t1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2 t1 t t2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 t2 t 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* TB rail and its two weak ROM gates
-XWTB tb 0 sutel_wire_rail
-XMTB1 0 tb tb1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTB2 tb1 tb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLOAD t tb 0 sutel_rail_load
 """
 
 

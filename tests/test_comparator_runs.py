@@ -1,11 +1,13 @@
 """Comparator run reductions on known answers."""
 
 import math
+import os
 
 import numpy as np
 import pytest
 
 from sutel.comparator_runs import (
+    LEVELS,
     ComparatorRunError,
     bracket,
     decision_curve,
@@ -19,6 +21,7 @@ from sutel.comparator_runs import (
     trials,
 )
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OVERDRIVES_V = [1e-3, 1e-4, 1e-5]
 T0_S = 0.2e-9
 TAU_S = 85e-12
@@ -241,6 +244,91 @@ def test_fixture_puts_ref_on_its_tap():
     assert nodes.index("ref") == 14
     assert "tap15" not in nodes
     assert deck.count("sutel_quantizer_isolation") == 2
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    return lines
+
+
+def subcircuit(lines, name):
+    start = next(index for index, line in enumerate(lines)
+                 if line.lower().startswith(".subckt") and line.split()[1] == name)
+    stop = next(index for index in range(start, len(lines))
+                if lines[index].lower().startswith(".ends"))
+    return lines[start].split()[2:], lines[start + 1:stop]
+
+
+def size(line):
+    return tuple(word for word in line.split() if word.startswith(("w=", "l=")))
+
+
+def rom_gates(rail):
+    """Sizes of the ROM gates that one rail drives, from the ROM's own netlist."""
+    lines = spice_lines(os.path.join(ROOT, "spice", "sutel_rom.spice"))
+    ports, body = subcircuit(lines, "sutel_rom_line")
+    devices = {line.split()[2]: size(line) for line in body if "nfet" in line}
+    _, rom = subcircuit(lines, "sutel_rom")
+    gates = []
+    for line in rom:
+        words = line.split()
+        if words[-1] != "sutel_rom_line":
+            continue
+        for port, node in zip(ports, words[1:-1]):
+            if node == rail and port in devices:
+                gates.append(devices[port])
+    return sorted(gates)
+
+
+def load_gates(port):
+    lines = spice_lines(os.path.join(ROOT, "spice", "sutel_rail_load.spice"))
+    _, body = subcircuit(lines, "sutel_rail_load")
+    return sorted(size(line) for line in body
+                  if line.upper().startswith("X") and "nfet" in line and line.split()[2] == port)
+
+
+def test_fixture_loads_both_rails_from_one_file():
+    deck = fixture(8, "DC 0", "DC 0")
+    loads = [line for line in deck.splitlines() if line.endswith("sutel_rail_load")]
+    assert loads == ["XLOAD t tb 0 sutel_rail_load"]
+    assert "sutel_rail_load.spice" in LEVELS
+    assert "nfet" not in deck and "sutel_wire_rail" not in deck
+
+
+def test_offset_bench_uses_the_same_rail_loads():
+    lines = spice_lines(os.path.join(ROOT, "benches", "offset.sp"))
+    assert ".include ../spice/sutel_rail_load.spice" in lines
+    assert [line for line in lines if line.endswith("sutel_rail_load")] == \
+        ["XLOAD t tb 0 sutel_rail_load"]
+    assert not any("nfet" in line or "sutel_wire_rail" in line for line in lines)
+
+
+def test_rail_loads_carry_the_roms_gates_of_comparator_8():
+    assert len(rom_gates("T8")) == 3
+    assert len(rom_gates("TB8")) == 2
+    assert load_gates("T") == rom_gates("T8")
+    assert load_gates("TB") == rom_gates("TB8")
+
+
+def test_rail_loads_carry_the_extracted_rail_and_the_wire_estimate():
+    _, body = subcircuit(spice_lines(os.path.join(ROOT, "spice", "sutel_rail_load.spice")),
+                         "sutel_rail_load")
+    capacitors = {line.split()[0]: line.split()[1:] for line in body if line.startswith("C")}
+    farads = {name: float(words[2].rstrip("f")) for name, words in capacitors.items()}
+    on_t = sum(value for name, value in farads.items() if "T" in capacitors[name][:2])
+    on_tb = sum(value for name, value in farads.items() if "TB" in capacitors[name][:2])
+    assert on_t == pytest.approx(54.6, abs=0.2)
+    assert on_tb == pytest.approx(48.2, abs=0.2)
+    wires = sorted(line.split()[1] for line in body if line.endswith("sutel_wire_rail"))
+    assert wires == ["T", "TB"]
 
 
 def test_pacer_alternates_every_step():
