@@ -225,6 +225,7 @@ rebuilding the layout with `make layout` where the layout changes:
 | Quantizer | spice/sutel_quantizer.spice | fifteen comparators with 50 kOhm, 1 pF isolation on IN and on REF, the ROM and four latches |
 | Channel | spice/sutel_channel.spice | difference amplifier, ladder and quantizer |
 | Wire loads | spice/sutel_wires.spice | estimated capacitance of the wires not drawn yet, placed by each parent |
+| Rail loads | spice/sutel_rail_load.spice | comparator 8's T and TB loads in the channel (extracted rail, ROM gates, wire estimate), placed by the offset bench and the comparator runs |
 | Model | sutel/model.py | the channel by its equations: front end, ladder, comparators with their thresholds, noise, sampling instants and decision times, SUTEL's encoder and a NAND transition detector with a binary ROM |
 | Block runs | sutel/spice.py, sutel/frontend_runs.py, sutel/threshold_runs.py, sutel/comparator_runs.py, sutel/blocks.py | the model's parameters from ngspice runs of the blocks through the sign-off header and netlist |
 

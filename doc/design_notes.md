@@ -245,6 +245,93 @@ at a quarter of the time points.
 from the measured curve at 3, 1, 0.1 and 0.01 mV, straight between points on ln v, and
 tau is only the slope between the two smallest.
 
+**Comparator runs loaded T and TB far more lightly than the channel.** The fixture of the
+model's comparator runs (sutel/comparator_runs.py) and of the offset bench put three ROM
+gates and the 5 fF wire estimate on T, and on TB two W 0.42 L 0.3 gates of a stack that the
+ROM no longer has. The drawn ROM's extraction puts 54.6 fF on T8 and 48.2 fF on TB8 inside
+the array, 14.7 fF of it between the two rails, and the comparator's rail drivers (W 1 and 2)
+were sized for that. In the fixture T rose 46 ps after TB, against about 320 ps in the
+quantizer, so the model placed every decision 0.37 ns too early at tt and 0.48 ns too early
+at ss_hot. A 1 mV decision at ss_hot came 0.41 ns ahead of EVAL in the model and comes
+0.07 ns after EVAL start with the channel's loads, and the model counted almost no late
+decisions.
+
+Both fixtures now place one subcircuit, sutel_rail_load (spice/sutel_rail_load.spice). It
+holds comparator 8's extracted rail capacitance with the T8 to TB8 coupling as a capacitor
+between the rails, the five W 1 L 0.15 gates that T8 and TB8 drive in the ROM (XMT of line 8,
+XMD1 of line 9 and XMD2 of line 10 on T8, XMU2 of line 6 and XMU1 of line 7 on TB8), and the
+5 fF wire estimate to the ROM's edge. The same load stands for every tap, including the
+sampling-instant runs at taps 1 and 15, whose rails carry 41 to 48 fF. Those runs read T
+4.4 ns after the edge, so the rail load does not move them. The pytest cases check the gates
+against the ROM's netlist and that neither fixture places loads of its own. Keep the coupling
+between the rails: lumped to VSS it let T rise 60 ps early.
+
+The new fixture was checked against the quantizer in single ngspice runs at tt with
+comparator 8 3 mV above its tap, the ROM and latches extracted (times from CLK crossing
+mid-rail, S the split-sense output):
+
+| Circuit | S rises | TB falls after S | T rises after TB | T rises after CLK |
+|---|---|---|---|---|
+| quantizer, comparator 8 | 509 ps | 228 ps | 324 ps | 1060 ps |
+| old fixture | 509 ps | 128 ps | 46 ps | 683 ps |
+| sutel_rail_load | 509 ps | 224 ps | 322 ps | 1055 ps |
+| sutel_rail_load with the coupling to VSS | 509 ps | 228 ps | 259 ps | 996 ps |
+
+The sndr bench was run at tt and ss_hot before (tree of commit 5917f38) and after the
+change, nominal with no mismatch (`signoff sim signoff/sutel.toml sndr --corner X
+--samples 0`), and the offset bench with 30 fixed-seed samples:
+
+| Figure (model unless stated) | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| decide_1mv_ns, T after CLK for 1 mV | 0.771 | 1.143 | 1.007 | 1.484 |
+| eval_start_ns (quantizer, unchanged) | 1.090 | 1.090 | 1.419 | 1.419 |
+| tau_ps | 85.06 | 85.06 | 96.81 | 96.86 |
+| late_decisions, of 61,440 comparator decisions | 7 | 259 | 2 | 277 |
+| undecided_decisions | 0 | 0 | 0 | 0 |
+| sndr_db, SUTEL encoder | 25.883 | 25.805 | 26.005 | 25.878 |
+| nand_sndr_db | 25.883 | 25.883 | 26.006 | 26.006 |
+| offset sigma, 30 samples (schematic) | 2.249 mV | 2.249 mV | 2.521 mV | 2.521 mV |
+| transition_error_lsb (agreement bench, model against a transistor ramp) | 0 | 0.125 | 0.125 | 0.125 |
+
+The "before" agreement figures are from the CI run of commit d4f6a1b, and the "after" ones
+from `signoff sim signoff/sutel.toml agreement --corner X -j 1` (16.5 minutes a corner on
+one core). Every decision under about 2 mV of overdrive now finishes inside EVAL in the
+model at both corners, and a 1/8 LSB decision (3.1 mV) still finishes before it. The model
+holds a late comparator's line off, because the line below has already fired, so SUTEL
+keeps the lower code while the NAND encoder reads the final pattern and its SNDR does not
+move. The model's ramp now puts every transition at k + 0.1375 LSB, one ramp step later
+than the k + 0.0125 LSB that it gave before at tt and ss_hot (the model's ramp alone,
+built from the block runs of each tree). The transistor ramp gives k + 0.0125 LSB for
+every transition at tt, so the tt agreement went from 0 to one step on all fifteen. At
+ss_hot it gives k + 0.1375 LSB for t3 to t11 and k + 0.0125 LSB for the others, so the
+worst error stays at one step, now on t1, t2 and t12 to t15 instead of t3 to t11. Both are
+within the specification's 0.3 LSB. The sndr row's worst case, fs_hot sample 1, fell from
+23.58 dB in the CI run to 23.37 dB (`signoff sim signoff/sutel.toml sndr --corner fs_hot`,
+three samples, NAND encoder 23.59 dB), still above the specification's 23 dB. The offsets
+are the same in every sample to the bench's 19.5 uV bisection step, because T is read 14
+ns after the edge.
+
+**The model holds late decisions off too early.** The model calls a decision late when T
+crosses mid-rail after EVAL start, and then holds its line off. The ROM does not work that
+way. TB falls about 0.32 ns ahead of T and cuts the stack of the line below, which needs
+about 0.68 ns after EVAL start to pull its select node through mid-rail at tt. Single
+ngspice runs of the quantizer at tt (ROM and latches extracted, IN set above tap 8 so that
+comparators 1 to 7 read one and comparator 8 decides late) gave:
+
+| IN above tap 8 | TB8 falls | EVAL rises | T8 rises | Select node that falls |
+|---|---|---|---|---|
+| 0.2 mV | 977 ps | 1103 ps | 1298 ps | X8, at 2006 ps |
+| 0.1 mV | 1036 ps | 1103 ps | 1356 ps | X8, at 2058 ps |
+| 0.05 mV | 1094 ps | 1103 ps | 1414 ps | X8, at 2111 ps |
+| 0 (comparator 8 reads zero) | | 1101 ps | | X7, at 1777 ps |
+
+Times are from CLK crossing mid-rail. Line 8 fired alone even with T8 rising 0.31 ns after
+EVAL start, where the model would keep code 7. With the rail loads now right, the model
+counts these decisions as late, so it is one ramp step late at every transition. The
+model's deadline for a late decision should be the fall of the line below rather than EVAL
+start, measured in the quantizer like EVAL start itself. That change is not made here, and
+the figures above are from the model as it stands.
+
 **No flat noise floor at sf_cold.** The comparator's input-referred density was still
 falling at the top of the band, so no floor could be read. The estimate is now the
 density integrated from 1 kHz up to the noise bandwidth 1/(2 t_int), flicker included.
