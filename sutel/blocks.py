@@ -51,3 +51,7 @@ def print_parameters(channel, results):
     print(f"skew_ps = {(comparators.sample_delays[-1] - comparators.sample_delays[0]) * 1e12:.2f}")
     print(f"isolation_ns = {comparators.isolation * 1e9:.3f}")
     print(f"eval_start_ns = {comparators.eval_start * 1e9:.4f}")
+    print(f"tb_lead_1mv_ps = {results['timing']['tb_lead_1mv_s'] * 1e12:.1f}")
+    print(f"wordline_trip_v = {results['thresholds']['wordline_trip_v']:.4f}")
+    print(f"select_fall_ns = {comparators.select_fall * 1e9:.4f}")
+    print(f"deadline_ns = {comparators.deadline * 1e9:.4f}")

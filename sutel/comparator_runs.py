@@ -145,6 +145,30 @@ def decision_curve(overdrives, delays):
     return overdrives, delays, float(tau)
 
 
+def falling_curve(overdrives, rising, falling):
+    """TB fall times sorted as the decision curve, and T's lag behind TB at 1 mV."""
+    overdrives = np.asarray(overdrives, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    if falling.shape != np.shape(rising):
+        raise ComparatorRunError("every overdrive needs both a T rise and a TB fall")
+    if not np.all(np.isfinite(falling)):
+        raise ComparatorRunError("a TB fall time is not a number")
+    sorted_overdrives, sorted_rising, _ = decision_curve(overdrives, rising)
+    falling = falling[np.argsort(overdrives)[::-1]]
+
+    # check the order of events, since T is driven from TB
+    if np.any(falling <= 0):
+        raise ComparatorRunError("TB fell before CLK crossed mid-rail")
+    if np.any(falling >= sorted_rising):
+        raise ComparatorRunError("T rose before TB fell")
+    if np.any(np.diff(falling) <= 0):
+        raise ComparatorRunError("the TB fall time does not grow as the overdrive falls")
+
+    lags = sorted_rising - falling
+    lag = np.interp(math.log(1e-3), np.log(sorted_overdrives[::-1]), lags[::-1])
+    return falling, float(lag)
+
+
 def band_noise(frequencies, densities, top):
     """Rms of the density integrated from the first point up to top."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -309,7 +333,7 @@ print {prefix}_bracketed
 
 LOOP_VECTORS = ("half", "supply", "failed", "count", "trial", "decision", "centre", "span",
                 "low", "high", "widened", "bracketed", "step", "low_decision",
-                "high_decision", "trip", "clock", "crossing", "delay")
+                "high_decision", "trip", "clock", "crossing", "falling", "delay")
 
 
 def timing_deck():
@@ -321,9 +345,11 @@ def timing_deck():
   tran 0.1n {SHORT_STOP} 0 10p
   let clock = -1
   let crossing = -1
+  let falling = -1
   meas tran clock when v(clk)=$&half rise=1
   meas tran crossing when v(t)=$&half rise=1
-  if (clock lt 0) or (crossing lt 0)
+  meas tran falling when v(tb)=$&half fall=1
+  if (clock lt 0) or (crossing lt 0) or (falling lt 0)
     let failed = 1
   end
   let delay = crossing - clock
@@ -331,9 +357,12 @@ def timing_deck():
   print decide_offset_{index}
   let decide_delay_{index} = delay
   print decide_delay_{index}
+  let delay = falling - clock
+  let decide_tb_delay_{index} = delay
+  print decide_tb_delay_{index}
 """
     return fixture(MID_TAP, SHORT_CLOCK, "pulse(0 0 0 1n 1n 1 2)") + f"""
-.save v(t) v(clk)
+.save v(t) v(tb) v(clk)
 
 * Every tran limits its step to 10 ps. With the default step and trtol the latch resolves on
 * truncation error.
@@ -575,20 +604,22 @@ def regeneration(corner):
 
     offsets = series(figures, "decide_offset")
     delays = series(figures, "decide_delay")
-    if len(offsets) != len(OVERDRIVES_V) or len(delays) != len(OVERDRIVES_V):
-        raise ComparatorRunError("not every overdrive printed its delay")
+    falls = series(figures, "decide_tb_delay")
+    if not len(offsets) == len(delays) == len(falls) == len(OVERDRIVES_V):
+        raise ComparatorRunError("not every overdrive printed its delays")
     overdrives = [offset - trip for offset in offsets]
     for wanted, overdrive in zip(OVERDRIVES_V, overdrives):
         if abs(overdrive - wanted) > 0.05 * wanted:
             raise ComparatorRunError(
                 f"overdrive {overdrive:.4g} V was meant to be {wanted:.4g} V")
     progress(f"  trip point {trip * 1e3:+.4f} mV from tap {MID_TAP}")
-    for overdrive, delay in zip(overdrives, delays):
-        progress(f"  overdrive {overdrive * 1e3:.4f} mV: T crosses {delay * 1e12:.1f} ps "
-                 f"after CLK")
+    for overdrive, delay, fall in zip(overdrives, delays, falls):
+        progress(f"  overdrive {overdrive * 1e3:.4f} mV: TB falls {fall * 1e12:.1f} ps and "
+                 f"T rises {delay * 1e12:.1f} ps after CLK")
+    falls, lag = falling_curve(overdrives, delays, falls)
     overdrives, delays, tau = decision_curve(overdrives, delays)
-    progress(f"  small-signal tau {tau * 1e12:.1f} ps")
-    return trip, overdrives, delays, tau
+    progress(f"  small-signal tau {tau * 1e12:.1f} ps, T {lag * 1e12:.1f} ps behind TB at 1 mV")
+    return trip, overdrives, delays, falls, lag, tau
 
 
 def sampling_instant(corner, tap, centre):
@@ -617,7 +648,7 @@ def measure_timing(corner):
     # instant is that flip time plus the isolation's delay, and the model filters IN by the
     # isolation itself.
     progress(f"comparator timing at {corner.name}")
-    trip, overdrives, delays, tau = regeneration(corner)
+    trip, overdrives, delays, falls, lag, tau = regeneration(corner)
     low_flip, low_delay = sampling_instant(corner, LOW_TAP, trip)
     high_flip, high_delay = sampling_instant(corner, HIGH_TAP, trip)
     for delay in (low_delay, high_delay):
@@ -627,6 +658,8 @@ def measure_timing(corner):
     return {
         "decide_overdrives_v": [float(value) for value in overdrives],
         "decide_times_s": [float(value) for value in delays],
+        "decide_tb_times_s": [float(value) for value in falls],
+        "tb_lead_1mv_s": lag,
         "decide_1mv_s": float(np.interp(math.log(1e-3), np.log(overdrives[::-1]), delays[::-1])),
         "tau_s": tau,
         "sample_low_s": low,

@@ -125,10 +125,13 @@ class Comparators:
 
     IN reaches each comparator through an RC of time constant isolation, and comparator k
     samples at its own instant after CLK crosses mid-rail. It reads one when the sampled
-    input exceeds its threshold, and a decision of overdrive v is complete at t(v), read
-    from the measured curve on a logarithmic scale of v. The noise added to each decision is
-    an estimate from .noise at a static operating point, because ngspice has no periodic
-    noise analysis and its devices are silent in transient.
+    input exceeds its threshold, and a decision of overdrive v drops TB and raises T at
+    times read from the measured curves on a logarithmic scale of v. The noise added to
+    each decision is an estimate from .noise at a static operating point, because ngspice
+    has no periodic noise analysis and its devices are silent in transient.
+
+    A one that arrives after EVAL start still selects its own line when TB falls before the
+    line below has fallen through the word-line trip, because TB cuts that line's stack.
     """
 
     thresholds: tuple
@@ -137,8 +140,10 @@ class Comparators:
     noise_rms: float
     overdrives: tuple
     decide_times: tuple
+    falling_times: tuple
     eval_start: float
     eval_end: float
+    select_fall: float
 
     @classmethod
     def from_results(cls, front_end, thresholds, timing, noise):
@@ -148,6 +153,9 @@ class Comparators:
         eval_end = _number(thresholds, "eval_end_s", "threshold", positive=True)
         if eval_end <= eval_start:
             raise ModelError(f"EVAL ends at {eval_end:g} s, before it starts at {eval_start:g} s")
+        select_fall = _number(thresholds, "select_fall_s", "threshold", positive=True)
+        if eval_start + select_fall >= eval_end:
+            raise ModelError(f"threshold result select_fall_s = {select_fall:g} ends after EVAL")
 
         # sampling instant moves with the input common mode, so interpolate along the taps
         low = _number(timing, "sample_low_s", "timing")
@@ -158,12 +166,17 @@ class Comparators:
         # decision times, largest overdrive first
         overdrives = _numbers(timing, "decide_overdrives_v", "timing", least=2)
         times = _numbers(timing, "decide_times_s", "timing", count=overdrives.size)
+        falls = _numbers(timing, "decide_tb_times_s", "timing", count=overdrives.size)
         order = np.argsort(overdrives)[::-1]
-        overdrives, times = overdrives[order], times[order]
+        overdrives, times, falls = overdrives[order], times[order], falls[order]
         if np.any(overdrives <= 0) or np.any(np.diff(overdrives) >= 0):
             raise ModelError("timing result decide_overdrives_v must be distinct and positive")
         if np.any(np.diff(times) <= 0):
             raise ModelError("timing result decide_times_s must grow as the overdrive falls")
+        if np.any(np.diff(falls) <= 0):
+            raise ModelError("timing result decide_tb_times_s must grow as the overdrive falls")
+        if np.any(falls <= 0) or np.any(falls >= times):
+            raise ModelError("timing result decide_tb_times_s must lie between CLK and T rising")
 
         isolation = _number(timing, "isolation_delay_s", "timing", positive=True) / math.log(2)
         return cls(
@@ -173,14 +186,28 @@ class Comparators:
             noise_rms=_number(noise, "noise_rms_v", "noise", minimum=0.0),
             overdrives=tuple(overdrives),
             decide_times=tuple(times),
+            falling_times=tuple(falls),
             eval_start=eval_start,
             eval_end=eval_end,
+            select_fall=select_fall,
         )
 
+    @property
+    def deadline(self):
+        """Latest TB fall, after CLK, that still cuts the line below."""
+        return self.eval_start + self.select_fall
+
     def decision_time(self, overdrive):
-        """t(v), straight between measured points on ln v and extended from the end pairs."""
+        """T rises at t(v), straight between points on ln v and extended from the end pairs."""
+        return self._on_curve(self.decide_times, overdrive)
+
+    def falling_time(self, overdrive):
+        """TB falls, on the same terms as decision_time."""
+        return self._on_curve(self.falling_times, overdrive)
+
+    def _on_curve(self, times, overdrive):
         logs = -np.log(np.asarray(self.overdrives))
-        times = np.asarray(self.decide_times)
+        times = np.asarray(times)
         with np.errstate(divide="ignore"):
             position = -np.log(np.abs(np.asarray(overdrive, dtype=float)))
         inside = np.interp(position, logs, times)
@@ -189,7 +216,7 @@ class Comparators:
         return np.where(position > logs[-1], below, np.where(position < logs[0], above, inside))
 
     def decide(self, levels, noise=None):
-        """Ones at EVAL start, and the time each later one arrives (NaN for none).
+        """Ones in time for their own line, and the time each late one arrives (NaN for none).
 
         A comparator still balanced at EVAL end keeps T low, so it reads zero.
         """
@@ -198,10 +225,11 @@ class Comparators:
             overdrive = overdrive + noise
         finish = self.decision_time(overdrive)
         one = overdrive > 0
-        early = one & (finish <= self.eval_start)
-        late = one & (finish > self.eval_start) & (finish <= self.eval_end)
-        late_times = np.where(late, finish, np.nan)
         undecided = finish > self.eval_end
+        early = one & ~undecided & ((finish <= self.eval_start)
+                                    | (self.falling_time(overdrive) <= self.deadline))
+        late = one & ~undecided & ~early
+        late_times = np.where(late, finish, np.nan)
         return early, late_times, undecided
 
 
@@ -412,9 +440,11 @@ def ideal_channel(gain=4.0, noise_rms=0.0, bandwidth=5e6, slew=5e6):
     taps = 0.9 + LADDER_LSB * np.arange(1, COMPARATORS + 1)
     front_end = {"gain": gain, "output_at_zero_v": 0.9, "bandwidth_hz": bandwidth, "delay_s": 0.0,
                  "slew_rise_v_per_s": slew, "slew_fall_v_per_s": slew, "taps_v": list(taps)}
-    thresholds = {"offsets_v": [0.0] * COMPARATORS, "eval_start_s": 1e-9, "eval_end_s": 6e-9}
+    thresholds = {"offsets_v": [0.0] * COMPARATORS, "eval_start_s": 1e-9, "eval_end_s": 6e-9,
+                  "select_fall_s": 0.7e-9}
     timing = {"sample_low_s": 0.1e-9, "sample_high_s": 0.1e-9, "isolation_delay_s": 1e-9,
-              "decide_overdrives_v": [1e-3, 1e-4, 1e-5], "decide_times_s": [0.4e-9, 0.6e-9, 0.8e-9]}
+              "decide_overdrives_v": [1e-3, 1e-4, 1e-5], "decide_times_s": [0.4e-9, 0.6e-9, 0.8e-9],
+              "decide_tb_times_s": [0.1e-9, 0.3e-9, 0.5e-9]}
     return Channel.from_results(front_end, thresholds, timing, {"noise_rms_v": noise_rms})
 
 

@@ -32,6 +32,10 @@ READ_MARGIN_S = 0.5e-9
 STEP_S = 0.1e-9
 TRTOL = 0.5
 
+# select node of line 0, which the low ends select, and the word-line inverter's trip
+SELECT_NODE = "xq.xrom.x0"
+TRIP_RAMP_S = 20e-9
+
 NAME = "threshold_runs"
 TITLE = "SUTEL comparator thresholds, fifteen bisections in the quantizer"
 
@@ -266,6 +270,29 @@ def conversion_figures(figures, conversion, count=COMPARATORS):
     }
 
 
+def select_fall(figures, low_ends, vdd):
+    """Word-line trip, and the time from EVAL start until line 0 falls through it."""
+    trip = figures.get("wordline_trip_v")
+    if trip is None or not math.isfinite(trip):
+        raise SimulationError("deck printed no word-line trip")
+    if not UNDECIDED_LOW * vdd < trip < UNDECIDED_HIGH * vdd:
+        raise SimulationError(f"word-line trip {trip:.4g} V lies outside the inverter's swing")
+
+    # line 0 is the selected line only when every low end reads 0
+    ones = low_ends["t"] > vdd / 2
+    if ones.any():
+        raise SimulationError(f"comparator {_numbers(ones)} read 1 at its low end, "
+                              "so line 0 was not selected")
+
+    fall = figures.get("c2_select_fall")
+    if fall is None or not math.isfinite(fall):
+        raise SimulationError("deck printed no c2_select_fall")
+    if not low_ends["eval_rise"] < fall < low_ends["eval_fall"]:
+        raise SimulationError(f"line 0 did not fall through the trip during EVAL "
+                              f"(c2_select_fall = {fall:.4g} s)")
+    return trip, fall - low_ends["eval_rise"]
+
+
 def replay(figures, vdd, count=COMPARATORS):
     """Check the deck's trials against the bisection and return its result."""
     conversions = figures.get("conversions")
@@ -312,6 +339,7 @@ def replay(figures, vdd, count=COMPARATORS):
         raise SimulationError("deck flagged a bracket that does not hold")
     offsets, widths = state.offsets()
     first = runs[0]
+    trip, select_delay = select_fall(figures, runs[1], vdd)
     return {
         "offsets_v": [float(offset) for offset in offsets],
         "resolution_v": float(np.max(widths)),
@@ -319,6 +347,8 @@ def replay(figures, vdd, count=COMPARATORS):
         "eval_start_s": first["eval_rise"] - first["clk"],
         "eval_end_s": first["eval_fall"] - first["clk"],
         "decide_s": latest_decision(first, vdd),
+        "wordline_trip_v": trip,
+        "select_fall_s": select_delay,
         "undecided": int(np.count_nonzero(state.balanced)),
     }
 
@@ -366,7 +396,19 @@ def fixture(in_level_v, source_ohm, tap_ohm):
     taps = " ".join(f"tap{k}" for k in range(1, COMPARATORS + 1))
     lines += ["", f"XQ vdd 0 clk in {taps} d0 d1 d2 d3 sutel_quantizer", ""]
 
-    saved = ["v(clk)", "v(in)", "v(xq.xrom.eval)"]
+    sizes = "w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+    lines += [
+        "* copy of the word-line inverter on a slow ramp, for its trip",
+        "* A DC sweep would solve the whole quantizer at every point, so the copy rides on the",
+        "* first conversion instead. It draws its own mismatch, not that of line 0's inverter.",
+        f"VTRIP trip_source 0 pwl(0 0 {TRIP_RAMP_S:.6g} {{vdd}})",
+        "RTRIP trip_source trip_in 1k",
+        f"XMTRIPN trip_out trip_in 0 0 sky130_fd_pr__nfet_01v8 {sizes}",
+        f"XMTRIPP trip_out trip_in vdd vdd sky130_fd_pr__pfet_01v8 {sizes}",
+        "",
+    ]
+
+    saved = ["v(clk)", "v(in)", "v(xq.xrom.eval)", f"v({SELECT_NODE})", "v(trip_in)", "v(trip_out)"]
     for k in range(1, COMPARATORS + 1):
         saved += [f"v(xq.t{k})", f"v(xq.tb{k})", f"v(xq.ref{k})"]
     lines.append(".save " + " ".join(saved))
@@ -407,6 +449,19 @@ def _conversion(number, in_level_v):
             f"let read_at = cross + {READ_MARGIN_S:.6g}",
             "let stop = read_at + 0.1n",
             'echo "read_at_s = $&read_at"',
+            "",
+            "* find the trip where the copy's output meets its input",
+            "let cross = -1",
+            "meas tran cross find v(trip_in) when v(trip_out)=v(trip_in)",
+            "let trip = cross",
+            'echo "wordline_trip_v = $&trip"',
+        ]
+    if number == 2:
+        lines += [
+            "* time the fall of line 0 through the trip",
+            "let cross = -1",
+            f"meas tran cross when v({SELECT_NODE})=$&trip fall=1",
+            f'echo "c{number}_select_fall = $&cross"',
         ]
 
     # rails of each comparator
@@ -468,6 +523,7 @@ def control(in_level_v):
         "let half = supply / 2",
         "let read_at = 0",
         "let stop = 0",
+        "let trip = 0",
         "let conversion = 0",
         "let failed = 0",
         "let pending = 1",
@@ -556,7 +612,7 @@ def measure_thresholds(corner, in_level_v, source_ohm, taps_v, tap_ohm):
     in_level_v, source_ohm, taps_v, tap_ohm = check_inputs(in_level_v, source_ohm, taps_v, tap_ohm)
     body = "\n".join(fixture(in_level_v, source_ohm, tap_ohm) + [""] + control(in_level_v))
     figures = simulate(corner, NAME, TITLE, body, levels=("sutel_quantizer.spice",),
-                       expect=("supply_v", "read_at_s", "conversions", "failed"))
+                       expect=("supply_v", "read_at_s", "conversions", "failed", "wordline_trip_v"))
     if abs(figures["supply_v"] - corner.vdd) > 1e-3:
         raise SimulationError(f"deck supply is {figures['supply_v']} V, the corner's {corner.vdd} V")
     return replay(figures, corner.vdd)
@@ -587,6 +643,8 @@ def main():
     print(f"eval_start_ns = {result['eval_start_s'] * 1e9:.4f}")
     print(f"eval_end_ns = {result['eval_end_s'] * 1e9:.4f}")
     print(f"decide_ns = {result['decide_s'] * 1e9:.4f}")
+    print(f"wordline_trip_v = {result['wordline_trip_v']:.4f}")
+    print(f"select_fall_ns = {result['select_fall_s'] * 1e9:.4f}")
     return 0
 
 

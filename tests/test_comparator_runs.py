@@ -6,11 +6,13 @@ import os
 import numpy as np
 import pytest
 
+from sutel.comparator_runs import OVERDRIVES_V as DECK_OVERDRIVES_V
 from sutel.comparator_runs import (
     LEVELS,
     ComparatorRunError,
     bracket,
     decision_curve,
+    falling_curve,
     fixture,
     band_noise,
     midpoint,
@@ -18,6 +20,7 @@ from sutel.comparator_runs import (
     pacer_points,
     series,
     tap_level,
+    timing_deck,
     trials,
 )
 
@@ -79,6 +82,54 @@ def test_curve_rejects_a_falling_delay():
 def test_curve_rejects_bad_input(overdrives, delays):
     with pytest.raises(ComparatorRunError):
         decision_curve(overdrives, delays)
+
+
+# TB fall beside T rise
+
+def falls_for(overdrives, lags=(0.30e-9, 0.32e-9, 0.36e-9)):
+    return [rise - lag for rise, lag in zip(delays_for(overdrives), lags)]
+
+
+def test_tb_curve_gives_the_lag_at_1mv():
+    falls, lag = falling_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V), falls_for(OVERDRIVES_V))
+    assert lag == pytest.approx(0.30e-9, rel=1e-9)
+    assert falls[1] == pytest.approx(delays_for([1e-4])[0] - 0.32e-9)
+
+
+def test_tb_curve_follows_the_decision_curve_in_either_order():
+    forward, lag = falling_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V), falls_for(OVERDRIVES_V))
+    backward, same = falling_curve(OVERDRIVES_V[::-1], delays_for(OVERDRIVES_V)[::-1],
+                                   falls_for(OVERDRIVES_V)[::-1])
+    assert list(backward) == list(forward)
+    assert same == lag
+
+
+def test_tb_lag_between_measured_overdrives():
+    overdrives = [3e-3, 1e-4, 1e-5]
+    lags = (0.20e-9, 0.40e-9, 0.50e-9)
+    _, lag = falling_curve(overdrives, delays_for(overdrives), falls_for(overdrives, lags))
+    share = math.log(3e-3 / 1e-3) / math.log(3e-3 / 1e-4)
+    assert lag == pytest.approx(0.20e-9 + share * 0.20e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("falls, message", [
+    ([0.3e-9, float("nan"), 0.6e-9], "not a number"),
+    ([0.3e-9, 0.4e-9], "both"),
+    ([-0.1e-9, 0.4e-9, 0.6e-9], "before CLK"),
+    ([0.3e-9, 0.4e-9, 2.0e-9], "T rose before TB"),
+    ([0.3e-9, 0.25e-9, 0.6e-9], "does not grow"),
+])
+def test_tb_curve_rejects_garbled_falls(falls, message):
+    with pytest.raises(ComparatorRunError, match=message):
+        falling_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V), falls)
+
+
+def test_timing_deck_prints_a_tb_fall_for_every_overdrive():
+    deck = timing_deck()
+    assert "v(tb)" in next(line for line in deck.splitlines() if line.startswith(".save"))
+    assert deck.count("meas tran falling when v(tb)=$&half fall=1") == len(DECK_OVERDRIVES_V)
+    for index in range(len(DECK_OVERDRIVES_V)):
+        assert f"print decide_tb_delay_{index}" in deck
 
 
 # Bisection

@@ -34,10 +34,12 @@ def block_results():
     taps = list(0.9 + 0.025 * np.arange(1, 16))
     front_end = {"gain": 4.0, "output_at_zero_v": 0.9, "bandwidth_hz": 5e6, "delay_s": 40e-9,
                  "slew_rise_v_per_s": 2e6, "slew_fall_v_per_s": 2e6, "taps_v": taps}
-    thresholds = {"offsets_v": [0.0] * 15, "eval_start_s": 1e-9, "eval_end_s": 6e-9}
+    thresholds = {"offsets_v": [0.0] * 15, "eval_start_s": 1e-9, "eval_end_s": 6e-9,
+                  "select_fall_s": 0.8e-9}
     timing = {"sample_low_s": 0.1e-9, "sample_high_s": 0.15e-9, "isolation_delay_s": 36e-9,
               "decide_overdrives_v": [3e-3, 1e-3, 1e-4, 1e-5],
-              "decide_times_s": [0.6e-9, 0.75e-9, 0.95e-9, 1.15e-9]}
+              "decide_times_s": [0.6e-9, 0.75e-9, 0.95e-9, 1.15e-9],
+              "decide_tb_times_s": [0.3e-9, 0.45e-9, 0.65e-9, 0.85e-9]}
     noise = {"noise_rms_v": 0.5e-3}
     return front_end, thresholds, timing, noise
 
@@ -204,8 +206,9 @@ def test_pwl_garbled(tmp_path):
 
 # block results
 @pytest.mark.parametrize("block, key", [(0, "gain"), (0, "taps_v"), (1, "offsets_v"),
-                                        (1, "eval_start_s"), (2, "decide_times_s"), (2, "isolation_delay_s"),
-                                        (3, "noise_rms_v")])
+                                        (1, "eval_start_s"), (1, "select_fall_s"),
+                                        (2, "decide_times_s"), (2, "decide_tb_times_s"),
+                                        (2, "isolation_delay_s"), (3, "noise_rms_v")])
 def test_missing_block_result_fails(block, key):
     results = block_results()
     del results[block][key]
@@ -217,6 +220,11 @@ def test_missing_block_result_fails(block, key):
     (0, "gain", "four"), (0, "gain", float("nan")), (0, "bandwidth_hz", -1.0),
     (0, "taps_v", [0.9] * 14), (1, "offsets_v", [0.0] * 14 + ["x"]),
     (2, "isolation_delay_s", 0.0), (2, "decide_times_s", [1e-9, 0.9e-9, 0.8e-9, 0.7e-9]),
+    (1, "select_fall_s", "soon"), (1, "select_fall_s", -0.1e-9), (1, "select_fall_s", 5.5e-9),
+    (2, "decide_tb_times_s", [0.3e-9, 0.45e-9, 0.65e-9]),
+    (2, "decide_tb_times_s", [0.3e-9, 0.45e-9, float("nan"), 0.85e-9]),
+    (2, "decide_tb_times_s", [0.3e-9, 0.25e-9, 0.65e-9, 0.85e-9]),
+    (2, "decide_tb_times_s", [0.3e-9, 0.45e-9, 0.65e-9, 1.15e-9]),
     (3, "noise_rms_v", -1e-3)])
 def test_garbled_block_result_fails(block, key, value):
     results = block_results()
@@ -245,8 +253,9 @@ def test_decision_time_follows_the_measured_curve():
 
 def test_small_overdrive_decides_late_and_tiny_one_never():
     front_end, thresholds, timing, noise = block_results()
-    thresholds["eval_start_s"] = 0.9e-9
+    thresholds["eval_start_s"] = 0.7e-9
     thresholds["eval_end_s"] = 1.3e-9
+    thresholds["select_fall_s"] = 0.1e-9
     comparators = Channel.from_results(front_end, thresholds, timing, noise).comparators
     levels = np.array(comparators.thresholds) + np.array([5e-3] * 7 + [1e-5] + [-5e-3] * 7)
     early, late, undecided = comparators.decide(levels[None, :])
@@ -280,3 +289,54 @@ def test_front_end_delay_matches_the_measured_phase():
     reference = np.sin(2 * math.pi * frequency * (times[settled] - 55e-9))
     response = levels[settled] - levels[settled].mean()
     assert np.corrcoef(response, reference)[0, 1] > 0.99999
+
+
+# late-decision deadline
+def deadline_channel(select_fall):
+    """EVAL starts at 0.8 ns, so a 10 uV decision (TB 0.85 ns, T 1.15 ns) arrives after it."""
+    front_end, thresholds, timing, noise = block_results()
+    thresholds["eval_start_s"] = 0.8e-9
+    thresholds["select_fall_s"] = select_fall
+    return Channel.from_results(front_end, thresholds, timing, noise).comparators
+
+
+def decide_above_tap_8(comparators, overdrives):
+    levels = np.array(comparators.thresholds) + np.array([5e-3] * 7 + list(overdrives))
+    return comparators.decide(levels[None, :])
+
+
+def test_deadline_is_eval_start_plus_the_select_fall():
+    assert deadline_channel(0.3e-9).deadline == pytest.approx(1.1e-9)
+    assert deadline_channel(0.3e-9).falling_time(1e-4) == pytest.approx(0.65e-9)
+
+
+def test_tb_just_before_the_deadline_selects_its_own_line():
+    comparators = deadline_channel(0.051e-9)
+    early, late, undecided = decide_above_tap_8(comparators, [1e-5] + [-5e-3] * 7)
+    assert early[0, 7] and not np.isfinite(late).any() and not undecided.any()
+    record = encode(early, late, undecided)
+    assert record.sutel[0] == 8 and record.nand[0] == 8 and record.late == 0
+
+
+def test_tb_just_after_the_deadline_is_late():
+    comparators = deadline_channel(0.049e-9)
+    early, late, undecided = decide_above_tap_8(comparators, [1e-5] + [-5e-3] * 7)
+    assert not early[0, 7] and late[0, 7] == pytest.approx(1.15e-9)
+    record = encode(early, late, undecided)
+    assert record.sutel[0] == 7 and record.nand[0] == 8 and record.late == 1
+
+
+def test_in_time_and_late_arrivals_in_both_orders():
+    comparators = deadline_channel(0.2e-9)
+
+    # 8 in time cuts line 7, and its own fallen line holds 9 off
+    early, late, undecided = decide_above_tap_8(comparators, [1e-5, 1e-9] + [-5e-3] * 6)
+    assert early[0, 7] and np.isfinite(late[0, 8])
+    record = encode(early, late, undecided)
+    assert record.sutel[0] == 8 and record.sutel_lines[0] == 1 and record.nand[0] == 9
+
+    # 9 in time over a late 8 selects line 9 at once, and 8 adds nothing
+    early, late, undecided = decide_above_tap_8(comparators, [1e-9, 1e-5] + [-5e-3] * 6)
+    assert early[0, 8] and np.isfinite(late[0, 7])
+    record = encode(early, late, undecided)
+    assert record.sutel[0] == 9 and record.sutel_lines[0] == 1 and record.nand[0] == 9

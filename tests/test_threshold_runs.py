@@ -43,7 +43,8 @@ def bisect(offsets, shift=None, undecided_at=None):
 
 def fake_figures(offsets, shift_v=0.0, vdd=VDD):
     """Figures as the deck echoes them, for ideal comparators."""
-    figures = {"supply_v": vdd, "read_at_s": 11.1e-9, "failed": 0}
+    figures = {"supply_v": vdd, "read_at_s": 11.1e-9, "failed": 0, "wordline_trip_v": 0.84,
+               "c2_select_fall": 2.5e-9}
     state = Bisection(len(offsets))
     number = 0
     while not state.done():
@@ -244,7 +245,38 @@ def test_replay_returns_the_offsets_and_timing():
     assert result["eval_start_s"] == pytest.approx(1.1e-9)
     assert result["eval_end_s"] == pytest.approx(10.0e-9)
     assert result["decide_s"] == pytest.approx(0.9e-9 + 14e-12)
+    assert result["wordline_trip_v"] == pytest.approx(0.84)
+    assert result["select_fall_s"] == pytest.approx(0.8e-9)
     assert result["undecided"] == 0
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("wordline_trip_v", None, "no word-line trip"),
+    ("wordline_trip_v", math.nan, "no word-line trip"),
+    ("wordline_trip_v", 1.7, "outside"),
+    ("wordline_trip_v", 0.1, "outside"),
+    ("c2_select_fall", None, "c2_select_fall"),
+    ("c2_select_fall", math.nan, "c2_select_fall"),
+    ("c2_select_fall", -1.0, "did not fall"),
+    ("c2_select_fall", 1.6e-9, "did not fall"),
+    ("c2_select_fall", 11.0e-9, "did not fall"),
+])
+def test_replay_rejects_a_missing_or_garbled_select_fall(name, value, message):
+    figures = fake_figures(OFFSETS_V)
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = value
+    with pytest.raises(SimulationError, match=message):
+        replay(figures, VDD)
+
+
+def test_select_fall_needs_line_0_selected():
+    offsets = OFFSETS_V.copy()
+    offsets[4] = -30e-3
+    figures = fake_figures(offsets)
+    with pytest.raises(SimulationError, match="comparator 5 read 1 at its low end"):
+        replay(figures, VDD)
 
 
 def test_replay_adds_the_shift_at_the_comparator():
@@ -308,6 +340,16 @@ def test_deck_echoes_the_names_that_the_parser_reads():
     assert len(data["rises"]) == 0
     assert len(conversion_figures(figures, 1)["rises"]) == COMPARATORS
     assert sum(line.startswith("tran ") for line in lines) == MAX_CONVERSIONS
+    assert "wordline_trip_v" in echoed and "c2_select_fall" in echoed
+    assert sum("xq.xrom.x0" in line for line in lines) == 1
+
+
+def test_trip_is_found_after_the_read_time_is_set():
+    lines = control(1.1)
+    read_at = lines.index("let read_at = cross + 5e-10")
+    trip = lines.index("let trip = cross")
+    fall = next(index for index, line in enumerate(lines) if "xq.xrom.x0" in line)
+    assert read_at < trip < fall
     assert sum(line.startswith("alter vtap") for line in lines) == MAX_CONVERSIONS * COMPARATORS
 
 
