@@ -311,8 +311,8 @@ three samples, NAND encoder 23.59 dB), still above the specification's 23 dB. Th
 are the same in every sample to the bench's 19.5 uV bisection step, because T is read 14
 ns after the edge.
 
-**The model holds late decisions off too early.** The model calls a decision late when T
-crosses mid-rail after EVAL start, and then holds its line off. The ROM does not work that
+**Late decisions were held off from EVAL start.** The model called a decision late when
+T crossed mid-rail after EVAL start, and then held its line off. The ROM does not work that
 way. TB falls about 0.32 ns ahead of T and cuts the stack of the line below, which needs
 about 0.68 ns after EVAL start to pull its select node through mid-rail at tt. Single
 ngspice runs of the quantizer at tt (ROM and latches extracted, IN set above tap 8 so that
@@ -326,11 +326,59 @@ comparators 1 to 7 read one and comparator 8 decides late) gave:
 | 0 (comparator 8 reads zero) | | 1101 ps | | X7, at 1777 ps |
 
 Times are from CLK crossing mid-rail. Line 8 fired alone even with T8 rising 0.31 ns after
-EVAL start, where the model would keep code 7. With the rail loads now right, the model
-counts these decisions as late, so it is one ramp step late at every transition. The
-model's deadline for a late decision should be the fall of the line below rather than EVAL
-start, measured in the quantizer like EVAL start itself. That change is not made here, and
-the figures above are from the model as it stands.
+EVAL start, where the model kept code 7. Once the rail loads were right, the model counted
+these decisions as late and put every transition one ramp step late.
+
+A one that arrives after EVAL start now selects its own line when its TB falls before the
+deadline, which is EVAL start plus the time that a selected line's select node takes to
+fall through the word-line inverter's trip. Only a one whose TB falls later is late, and
+the line below holds it off as before. A comparator still balanced at EVAL end is
+undecided, and the NAND encoder still reads the final pattern. Both parts of the deadline
+come from block runs at the same corner and sample:
+
+- The comparator timing deck measures TB falling beside T rising at each overdrive, with
+  the rail load, and the model reads the TB curve as it reads the T curve.
+- The quantizer deck times line 0's select node (X0) in its second conversion, whose low
+  ends select line 0, from EVAL start to the trip. The trip is found in the first
+  conversion on a copy of the word-line inverter driven by a 20 ns ramp, because a DC sweep
+  would solve the whole quantizer at every point. The copy gave 0.842 V at tt and 0.835 V
+  at ss_hot, against 0.837 V and 0.827 V from a DC sweep of the inverter alone.
+
+The deck fails if a comparator reads one at its low end, since line 0 is then not the
+selected line. Line 0 is somewhat slower than a line in the middle of the array. Its gates
+on the constants are tied to VDD, so the inner nodes of its stack charge through X before
+EVAL, while a middle line's stack waits for its own comparators. In single runs of the deck's
+first two conversions at tt, X0 passed 0.9 V 0.78 ns after EVAL start, against 0.68 ns for
+X7 in the table above, so the
+deadline is about 0.1 ns late for a middle line. That does not matter here, because the TB
+curve reaches the deadline only at an overdrive of about 3 nV at tt and well under 1 nV at
+ss_hot (extrapolated from the 10 uV point at 0.196 and 0.223 ns a decade). Line 15, which the first
+conversion selects, would be a worse choice. Its T rises just before EVAL, before the inner
+nodes of its stack have charged, and it fell through the trip 0.22 ns after EVAL start.
+
+The sndr bench was run nominal with no mismatch (`signoff sim signoff/sutel.toml sndr
+--corner X --samples 0 -j 1`, 50 s each) and the agreement bench at both corners
+(`signoff sim signoff/sutel.toml agreement --corner X -j 1`, 15.1 minutes at tt and 17.1 at
+ss_hot on one core). The "before"
+figures are the "after" ones of the entry above (tree of commit 236d798).
+
+| Figure (model unless stated) | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| tb_lead_1mv_ps, T behind TB at 1 mV in the comparator fixture | | 322.1 | | 401.4 |
+| wordline_trip_v, copy of the word-line inverter | | 0.8418 | | 0.8345 |
+| select_fall_ns, EVAL start to X0 through the trip | | 0.8199 | | 1.2591 |
+| deadline_ns, latest TB fall after CLK (before: EVAL start, on T) | 1.0895 | 1.9094 | 1.4186 | 2.6778 |
+| late_decisions, of 61,440 comparator decisions | 259 | 0 | 277 | 0 |
+| undecided_decisions | 0 | 0 | 0 | 0 |
+| sndr_db, SUTEL encoder | 25.805 | 25.883 | 25.878 | 26.006 |
+| nand_sndr_db | 25.883 | 25.883 | 26.006 | 26.006 |
+| transition_error_lsb (agreement bench, model against a transistor ramp) | 0.125 | 0 | 0.125 | 0.125 |
+
+The model's ramp now puts every transition at k + 0.0125 LSB at both corners, and the SUTEL
+encoder's SNDR equals the NAND encoder's. At tt the transistor ramp gives the same levels.
+At ss_hot it still gives k + 0.1375 LSB for t3 to t11, so the worst error stays at one
+step, now on t3 to t11 instead of t1, t2 and t12 to t15. That step is not a late decision,
+since the model counts none, and its cause was not looked into in these runs.
 
 **No flat noise floor at sf_cold.** The comparator's input-referred density was still
 falling at the top of the band, so no floor could be read. The estimate is now the
