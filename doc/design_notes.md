@@ -380,6 +380,12 @@ At ss_hot it still gives k + 0.1375 LSB for t3 to t11, so the worst error stays 
 step, now on t3 to t11 instead of t1, t2 and t12 to t15. That step is not a late decision,
 since the model counts none, and its cause was not looked into in these runs.
 
+The sndr row's worst case, fs_hot sample 1, rose from 23.37 dB to 23.586 dB, equal to the
+NAND encoder (`signoff sim signoff/sutel.toml sndr --corner fs_hot -j 2`, three mismatch
+samples from 23.586 to 25.553 dB, no late decisions in any). The copy of the word-line
+inverter gave 0.950 to 0.980 V in those samples, a spread from its own mismatch, and the
+deadline stayed between 2.003 and 2.023 ns after CLK.
+
 **No flat noise floor at sf_cold.** The comparator's input-referred density was still
 falling at the top of the band, so no floor could be read. The estimate is now the
 density integrated from 1 kHz up to the noise bandwidth 1/(2 t_int), flicker included.
