@@ -1,14 +1,18 @@
 """Comparator run reductions on known answers."""
 
 import math
+import os
 
 import numpy as np
 import pytest
 
+from sutel.comparator_runs import OVERDRIVES_V as DECK_OVERDRIVES_V
 from sutel.comparator_runs import (
+    LEVELS,
     ComparatorRunError,
     bracket,
     decision_curve,
+    falling_curve,
     fixture,
     band_noise,
     midpoint,
@@ -16,9 +20,11 @@ from sutel.comparator_runs import (
     pacer_points,
     series,
     tap_level,
+    timing_deck,
     trials,
 )
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OVERDRIVES_V = [1e-3, 1e-4, 1e-5]
 T0_S = 0.2e-9
 TAU_S = 85e-12
@@ -76,6 +82,54 @@ def test_curve_rejects_a_falling_delay():
 def test_curve_rejects_bad_input(overdrives, delays):
     with pytest.raises(ComparatorRunError):
         decision_curve(overdrives, delays)
+
+
+# TB fall beside T rise
+
+def falls_for(overdrives, lags=(0.30e-9, 0.32e-9, 0.36e-9)):
+    return [rise - lag for rise, lag in zip(delays_for(overdrives), lags)]
+
+
+def test_tb_curve_gives_the_lag_at_1mv():
+    falls, lag = falling_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V), falls_for(OVERDRIVES_V))
+    assert lag == pytest.approx(0.30e-9, rel=1e-9)
+    assert falls[1] == pytest.approx(delays_for([1e-4])[0] - 0.32e-9)
+
+
+def test_tb_curve_follows_the_decision_curve_in_either_order():
+    forward, lag = falling_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V), falls_for(OVERDRIVES_V))
+    backward, same = falling_curve(OVERDRIVES_V[::-1], delays_for(OVERDRIVES_V)[::-1],
+                                   falls_for(OVERDRIVES_V)[::-1])
+    assert list(backward) == list(forward)
+    assert same == lag
+
+
+def test_tb_lag_between_measured_overdrives():
+    overdrives = [3e-3, 1e-4, 1e-5]
+    lags = (0.20e-9, 0.40e-9, 0.50e-9)
+    _, lag = falling_curve(overdrives, delays_for(overdrives), falls_for(overdrives, lags))
+    share = math.log(3e-3 / 1e-3) / math.log(3e-3 / 1e-4)
+    assert lag == pytest.approx(0.20e-9 + share * 0.20e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("falls, message", [
+    ([0.3e-9, float("nan"), 0.6e-9], "not a number"),
+    ([0.3e-9, 0.4e-9], "both"),
+    ([-0.1e-9, 0.4e-9, 0.6e-9], "before CLK"),
+    ([0.3e-9, 0.4e-9, 2.0e-9], "T rose before TB"),
+    ([0.3e-9, 0.25e-9, 0.6e-9], "does not grow"),
+])
+def test_tb_curve_rejects_garbled_falls(falls, message):
+    with pytest.raises(ComparatorRunError, match=message):
+        falling_curve(OVERDRIVES_V, delays_for(OVERDRIVES_V), falls)
+
+
+def test_timing_deck_prints_a_tb_fall_for_every_overdrive():
+    deck = timing_deck()
+    assert "v(tb)" in next(line for line in deck.splitlines() if line.startswith(".save"))
+    assert deck.count("meas tran falling when v(tb)=$&half fall=1") == len(DECK_OVERDRIVES_V)
+    for index in range(len(DECK_OVERDRIVES_V)):
+        assert f"print decide_tb_delay_{index}" in deck
 
 
 # Bisection
@@ -241,6 +295,91 @@ def test_fixture_puts_ref_on_its_tap():
     assert nodes.index("ref") == 14
     assert "tap15" not in nodes
     assert deck.count("sutel_quantizer_isolation") == 2
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    return lines
+
+
+def subcircuit(lines, name):
+    start = next(index for index, line in enumerate(lines)
+                 if line.lower().startswith(".subckt") and line.split()[1] == name)
+    stop = next(index for index in range(start, len(lines))
+                if lines[index].lower().startswith(".ends"))
+    return lines[start].split()[2:], lines[start + 1:stop]
+
+
+def size(line):
+    return tuple(word for word in line.split() if word.startswith(("w=", "l=")))
+
+
+def rom_gates(rail):
+    """Sizes of the ROM gates that one rail drives, from the ROM's own netlist."""
+    lines = spice_lines(os.path.join(ROOT, "spice", "sutel_rom.spice"))
+    ports, body = subcircuit(lines, "sutel_rom_line")
+    devices = {line.split()[2]: size(line) for line in body if "nfet" in line}
+    _, rom = subcircuit(lines, "sutel_rom")
+    gates = []
+    for line in rom:
+        words = line.split()
+        if words[-1] != "sutel_rom_line":
+            continue
+        for port, node in zip(ports, words[1:-1]):
+            if node == rail and port in devices:
+                gates.append(devices[port])
+    return sorted(gates)
+
+
+def load_gates(port):
+    lines = spice_lines(os.path.join(ROOT, "spice", "sutel_rail_load.spice"))
+    _, body = subcircuit(lines, "sutel_rail_load")
+    return sorted(size(line) for line in body
+                  if line.upper().startswith("X") and "nfet" in line and line.split()[2] == port)
+
+
+def test_fixture_loads_both_rails_from_one_file():
+    deck = fixture(8, "DC 0", "DC 0")
+    loads = [line for line in deck.splitlines() if line.endswith("sutel_rail_load")]
+    assert loads == ["XLOAD t tb 0 sutel_rail_load"]
+    assert "sutel_rail_load.spice" in LEVELS
+    assert "nfet" not in deck and "sutel_wire_rail" not in deck
+
+
+def test_offset_bench_uses_the_same_rail_loads():
+    lines = spice_lines(os.path.join(ROOT, "benches", "offset.sp"))
+    assert ".include ../spice/sutel_rail_load.spice" in lines
+    assert [line for line in lines if line.endswith("sutel_rail_load")] == \
+        ["XLOAD t tb 0 sutel_rail_load"]
+    assert not any("nfet" in line or "sutel_wire_rail" in line for line in lines)
+
+
+def test_rail_loads_carry_the_roms_gates_of_comparator_8():
+    assert len(rom_gates("T8")) == 3
+    assert len(rom_gates("TB8")) == 2
+    assert load_gates("T") == rom_gates("T8")
+    assert load_gates("TB") == rom_gates("TB8")
+
+
+def test_rail_loads_carry_the_extracted_rail_and_the_wire_estimate():
+    _, body = subcircuit(spice_lines(os.path.join(ROOT, "spice", "sutel_rail_load.spice")),
+                         "sutel_rail_load")
+    capacitors = {line.split()[0]: line.split()[1:] for line in body if line.startswith("C")}
+    farads = {name: float(words[2].rstrip("f")) for name, words in capacitors.items()}
+    on_t = sum(value for name, value in farads.items() if "T" in capacitors[name][:2])
+    on_tb = sum(value for name, value in farads.items() if "TB" in capacitors[name][:2])
+    assert on_t == pytest.approx(54.6, abs=0.2)
+    assert on_tb == pytest.approx(48.2, abs=0.2)
+    wires = sorted(line.split()[1] for line in body if line.endswith("sutel_wire_rail"))
+    assert wires == ["T", "TB"]
 
 
 def test_pacer_alternates_every_step():
