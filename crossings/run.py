@@ -13,7 +13,7 @@ import tomllib
 CONFIG = "crossings/crossings.toml"
 OUT = "build/crossings"
 RESULTS = "crossings/RESULTS.md"
-WORKERS = 3
+WORKERS = int(os.environ.get("CROSSINGS_WORKERS", "3"))
 
 CROSSINGS = ["slow_cold", "fast_hot_low", "ss_hot_passive_low", "ff_cold_passive_high"]
 COMMON_MODE_CORNERS = ["tt", "slow_cold"]
@@ -25,6 +25,7 @@ BENCHES = {
     "bubble": ["lines", "code_error_lsb", "hold_mismatches"],
     "meta": ["code_error_lsb", "lines", "split_mv", "late_resolved", "late_lines", "late_error_lsb"],
     "offset": ["offset_mv"],
+    "frontend_offset": ["offset_mv"],
     "power": ["total_uw", "supply_uw", "reference_uw", "clock_uw"],
     "stb": ["pm_deg", "gbw_mhz", "dc_loop_gain_db"],
     "startup": ["bias_ua", "supply_ua"],
@@ -34,6 +35,7 @@ COMMON_MODE = ["cm0_code_errors", "cm50_code_errors", "cm0_vout_error_lsb", "cm5
 BLOCKS = {
     "startup": "bias",
     "stb": "front end",
+    "frontend_offset": "front end",
     "offset": "comparator",
     "power": "channel",
     "bubble": "quantizer and ROM",
@@ -61,7 +63,7 @@ def load_config(path):
 def jobs():
     work = [(bench, corner) for bench in BENCHES for corner in CROSSINGS]
     work += [("common_mode", corner) for corner in COMMON_MODE_CORNERS]
-    order = ["bubble", "common_mode", "meta", "offset", "power", "stb", "startup"]
+    order = ["bubble", "common_mode", "meta", "offset", "frontend_offset", "power", "stb", "startup"]
     return sorted(work, key=lambda job: order.index(job[0]))
 
 
@@ -205,7 +207,7 @@ def write_results(runs, table, config, failures, source):
         "sign-off configuration and of the crossing configuration. The power rows are stated by "
         "the specification at typical only, so at a crossing they are given for reference.")
     text.append("")
-    text.append("The offset bench ran its 30 fixed-seed mismatch samples at each crossing. The input "
+    text.append("The offset and frontend_offset benches ran their 30 fixed-seed mismatch samples at each crossing. The input "
                 "common mode is the mean of INP and INN, and the common-mode bench converts the centre "
                 "of every code once at 0 mV and once at 50 mV.")
     text += ["", "## Corners", "", "| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |",
