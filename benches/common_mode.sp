@@ -85,7 +85,7 @@ RINN inn_source inn 5
 
 XCH vdd 0 inp inn vref vrefh clk d0 d1 d2 d3 sutel_channel
 
-.option reltol=1e-3 trtol=1
+.option reltol=1e-3 trtol=1 klu
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(vref) v(xch.vout)
 .tran 1n 32.25u 0 20n
 

@@ -19,7 +19,7 @@ XBL vdd 0 bl_in bl bench_inverter
 XD vdd 0 bl le d sutel_latch
 XWD d 0 sutel_wire_output
 
-.option reltol=1e-3 trtol=1
+.option reltol=1e-3 trtol=1 klu
 .save v(vdd) v(le) v(bl) v(d)
 .tran 0.1n 220n 0 1n
 

@@ -44,6 +44,7 @@ XMTB2 tb1 tb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps
 * Every tran limits its step to 10 ps. With the default step and trtol the latch resolves on
 * truncation error, and decisions come out wrong for inputs of up to 20 mV.
 .tran 0.1n 20n 0 10p
+.option klu
 
 .control
 set num_threads=1

@@ -76,7 +76,7 @@ XWD1 d1 0 sutel_wire_output
 XWD2 d2 0 sutel_wire_output
 XWD3 d3 0 sutel_wire_output
 
-.option reltol=1e-3 trtol=1
+.option reltol=1e-3 trtol=1 klu
 .save v(vdd) v(d0) v(d1) v(d2) v(d3) v(xr.eval)
 + v(xr.x0) v(xr.x1) v(xr.x2) v(xr.x3) v(xr.x4) v(xr.x5) v(xr.x6) v(xr.x7) v(xr.x8) v(xr.x9) v(xr.x10) v(xr.x11) v(xr.x12) v(xr.x13) v(xr.x14) v(xr.x15)
 .tran 1n 23.03u 0 20n

@@ -18,6 +18,8 @@ XFE VDD VSS INP INN VREF OUT sutel_frontend
 XPROBE PROBE xfe.vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VPROBE PROBE 0 0.9
 
+.option klu
+
 .control
 set num_threads=1
 save VSUPPLY#branch VPROBE#branch VDD OUT

@@ -344,6 +344,7 @@ def timing_deck():
 """
     return fixture(MID_TAP, SHORT_CLOCK, "pulse(0 0 0 1n 1n 1 2)") + f"""
 .save v(t) v(clk)
+.option klu
 
 * Every tran limits its step to 10 ps. With the default step and trtol the latch resolves on
 * truncation error.
@@ -404,6 +405,7 @@ def sample_deck(tap, centre):
 {pacer}
 
 .save v(t) v(clk) v(ink) v(in_common)
+.option klu
 .tran 0.1n {SHORT_STOP} 0 10p
 
 .control
