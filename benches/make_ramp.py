@@ -8,7 +8,7 @@ STEP_AFTER_EDGE_US = 0.6
 LSB_MA = 0.625          # 6.25 mV across the 10 Ohm shunt
 START_LSB = -0.8        # -5 % of full scale
 STEP_LSB = 0.125
-STEPS = 141
+STEPS = 142             # the last conversion reads 16.825 LSB, past +105 % at 16.8 LSB
 
 
 def main(path):

@@ -39,7 +39,7 @@ def save(figure, folder, name):
 
 
 def ramp_plot(runs, folder):
-    raw = read_raw(need(os.path.join(runs, "spec", "ramp", "tt", "ramp.raw")))
+    raw = read_raw(need(os.path.join(runs, "spec", "ramp", "tt", "ramp", "ramp.raw")))
     edges = conversion_edges(raw["time"], FIRST_EDGE, PERIOD)
     _, codes, _ = strobed_codes(raw, edges, 1.8)
     inputs = START_LSB + STEP_LSB * np.arange(len(codes))
@@ -125,7 +125,7 @@ def output_timing(runs):
     print("| Corner | D holds the old code until | D settles by |")
     print("|---|---|---|")
     for corner in CORNERS:
-        raw = read_raw(need(os.path.join(runs, "spec", "ramp", corner, "ramp.raw")))
+        raw = read_raw(need(os.path.join(runs, "spec", "ramp", corner, "ramp", "ramp.raw")))
         time = raw["time"]
         edges = conversion_edges(time, FIRST_EDGE, PERIOD)
         vdd = float(np.max(raw["v(clk)"]))
@@ -152,7 +152,7 @@ def figures_of(log):
 
 
 def block_table(runs):
-    """Block figures of the agreement runs, which have no mismatch, over the corners."""
+    """Block figures of the ramp runs, which have no mismatch, over the corners."""
     rows = (("gain", "gain", ""), ("output_at_zero_mv", "OUT at zero input", "mV"),
             ("bandwidth_mhz", "closed-loop bandwidth", "MHz"),
             ("slew_rise_v_per_us", "slew, rising", "V/us"),
@@ -163,14 +163,14 @@ def block_table(runs):
             ("isolation_ns", "isolation time constant", "ns"),
             ("eval_start_ns", "EVAL start after CLK", "ns"),
             ("transition_error_lsb", "model against transistors, ramp", "LSB"))
-    values = {corner: figures_of(os.path.join(runs, "spec", "agreement", corner, "command.log"))
+    values = {corner: figures_of(os.path.join(runs, "spec", "ramp", corner, "command.log"))
               for corner in CORNERS}
     print("| Figure | Min | tt | Max | Unit |")
     print("|---|---|---|---|---|")
     for key, label, unit in rows:
         found = {corner: values[corner][key] for corner in CORNERS if key in values[corner]}
         if len(found) != len(CORNERS):
-            raise SystemExit(f"{key} is missing from an agreement run")
+            raise SystemExit(f"{key} is missing from a ramp run")
         low = min(found, key=found.get)
         high = max(found, key=found.get)
         print(f"| {label} | {found[low]:.4g} ({low}) | {found['tt']:.4g} | "

@@ -48,7 +48,7 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
-def simulate(corner, name, title, body, levels=(), expect=()):
+def simulate(corner, name, title, body, levels=(), expect=(), time_limit=TIME_LIMIT_S):
     """Run one deck in the corner's folder and return the figures that it echoes.
 
     The header and the cells come first, so that a level file's own includes of leaf
@@ -70,11 +70,11 @@ def simulate(corner, name, title, body, levels=(), expect=()):
     with open(log, "w") as handle:
         try:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIME_LIMIT_S)
+                                    stderr=subprocess.STDOUT, timeout=time_limit)
         except FileNotFoundError:
             raise SimulationError("ngspice is not installed") from None
         except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck} ran past {TIME_LIMIT_S} s") from None
+            raise SimulationError(f"{deck} ran past {time_limit} s") from None
     with open(log, errors="replace") as handle:
         text = handle.read()
     if result.returncode != 0:

@@ -17,7 +17,7 @@ from sutel.measure import (
 )
 
 STEP_LSB = 1 / 8
-RAMP_LSB = -0.8 + STEP_LSB * np.arange(141)
+RAMP_LSB = -0.8 + STEP_LSB * np.arange(142)
 TOLERANCE_LSB = 1 / 16
 EDGES = np.arange(1, 16, dtype=float)
 
@@ -42,14 +42,14 @@ def full_scale_sine(nbits):
 # Ramp with known codes
 
 def test_ramp_spans_minus_5_to_plus_105_percent():
-    assert len(RAMP_LSB) == 141
+    assert len(RAMP_LSB) == 142
     assert RAMP_LSB[0] == pytest.approx(-0.05 * 16)
-    assert RAMP_LSB[-1] == pytest.approx(1.05 * 16, abs=STEP_LSB)
+    assert RAMP_LSB[-2] < 1.05 * 16 < RAMP_LSB[-1]
 
 
 def test_ideal_ramp():
     codes = quantize(RAMP_LSB)
-    expected = [15] + [8] * 14 + [14]
+    expected = [15] + [8] * 14 + [15]
     assert code_histogram(codes).tolist() == expected
     assert reversals(codes) == 0
 

@@ -149,9 +149,10 @@ def test_encode_counts_lines_and_errors():
 # ramp
 def test_ramp_stimulus_reads_back():
     signal, conversions = ramp("benches/ramp_stimulus.inc")
-    assert conversions == 141
+    assert conversions == 142
     assert signal(0.2e-6) == pytest.approx(-0.05 * FULL_SCALE)
-    assert signal(0.2e-6 + 140e-6) == pytest.approx((-0.8 + 140 * 0.125) * INPUT_LSB)
+    assert signal(0.2e-6 + 141e-6) == pytest.approx((-0.8 + 141 * 0.125) * INPUT_LSB)
+    assert signal(0.2e-6 + 141e-6) > 1.05 * FULL_SCALE
 
 
 def test_ideal_model_ramp_transitions():

@@ -150,7 +150,7 @@ Two commands do the rest of the set-up and run the work:
 
 | Command | What it does |
 |---|---|
-| `make ramp` | installs the Python packages, then runs the main job: the channel ramp at tt |
+| `make ramp` | installs the Python packages, then runs the main job: the channel ramp at tt on transistors and the model's agreement with it |
 | `make test` | installs the Python packages, then runs the pytest cases of the measurement code, the model and its block runs |
 
 Other targets:
@@ -188,7 +188,7 @@ short bench for each.
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| ramp | channel, 141 conversions from -5 % to +105 % of full scale in 1/8 LSB steps | codes_seen, reversals, t1 to t15, kick_lsb, hold_mismatches |
+| ramp (command) | channel on transistors, 142 conversions from -5 % to past +105 % of full scale in 1/8 LSB steps, then the block runs of this corner and mismatch sample and the model's ramp over the same steps | codes_seen, reversals, hold_mismatches, t1 to t15, transitions_missing, kick_lsb, the block figures, model_t1 to model_t15, transistor_t1 to transistor_t15, worst_transition, transition_error_lsb |
 | bubble | quantizer with its taps set for the 16 codes and the 40 bubble patterns | lines and code_error_lsb for each pattern, hold_mismatches |
 | meta | quantizer, each comparator in turn with IN and REF on one node, two cases that resolve during EVAL, and comparators 1, 8 and 15 held at their mid level through EVAL (OUTA and OUTB joined by the bench) | code_error_lsb, lines, split_mv, t_level_v, late_*, held_lines, held_error_lsb, t_falls |
 | late | quantizer, one late change of each of the four classes pushed to 1 early in EVAL and after the line below has fired, and the bubble 1111110x0000000 with comparator 8 at 0, +-10 uV and +-100 uV from its threshold | late_lines, late_error_lsb, late_order, late_t_falls, review_lines, review_error_lsb |
@@ -197,7 +197,6 @@ short bench for each.
 | offset | one comparator with its isolation on IN and REF and the ladder, trip point by bisection | offset_mv |
 | power | channel at mid-scale over 10 conversions | total_uw |
 | sndr (command) | block runs of this corner and mismatch sample (front end and ladder, the fifteen thresholds bisected together in the quantizer, one comparator's timing and noise), then the model's 4096 conversions of a 450.9 kHz full-scale sine | sndr_db, the block figures, and both encoders' lines and code errors |
-| agreement (command) | the same block runs, the model's ramp and its own transistor ramp of the whole channel (the ramp bench's stimulus and timing) | transition_error_lsb, model_t1 to model_t15, transistor_t1 to transistor_t15 |
 | rom (drawn cells) | ROM and four latches, T and TB through inverters, 16 codes and 7 bubble patterns | rom_code_errors, rom_lines |
 | latch (drawn cells) | one latch written and held | latch_errors |
 
@@ -206,7 +205,7 @@ rebuilding the layout with `make layout` where the layout changes:
 
 | Fault | Change | Must fail |
 |---|---|---|
-| tests/faults/rom_gating_reference.patch | the T(L-1) device of every parallel pair removed, the reference ROM's gating, in the netlist and the layout | bubble_lines |
+| tests/faults/rom_gating_reference.patch | the T(L-1) device of every parallel pair removed, the reference ROM's gating, in the netlist and the layout | rom_lines, in signoff/sutel_rom.toml |
 | tests/faults/rom_interlocks_shorted.patch | the three downward interlocks of every line shorted, in the netlist and the layout | late_lines |
 | tests/faults/rom_bitline_contact.patch | one bit device's contact to its bit line left out of the layout | lvs |
 | tests/faults/gain_five.patch | R2 drawn as five units on both sides, a gain of 5 | sndr, through the model |
