@@ -153,7 +153,9 @@ BRELEASE release 0 v = v(early) * v(timer)
 XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + d0 d1 d2 d3 sutel_quantizer
 
-.option reltol=1e-3 trtol=1 klu
+* Sparse solver: under KLU the operating point of each run needed true gmin stepping at
+* fs_hot and ss_hot, and the bench ran ten times longer.
+.option reltol=1e-3 trtol=1
 .save v(vdd) v(d0) v(d1) v(d2) v(d3) v(xq.xrom.eval) v(release)
 + v(xq.xrom.x0) v(xq.xrom.x1) v(xq.xrom.x2) v(xq.xrom.x3) v(xq.xrom.x4) v(xq.xrom.x5) v(xq.xrom.x6) v(xq.xrom.x7)
 + v(xq.xrom.x8) v(xq.xrom.x9) v(xq.xrom.x10) v(xq.xrom.x11) v(xq.xrom.x12) v(xq.xrom.x13) v(xq.xrom.x14) v(xq.xrom.x15)

@@ -89,7 +89,10 @@ BHOLD15 xq.xc15.outa xq.xc15.outb i = v(hold15) * (v(xq.xc15.outa) - v(xq.xc15.o
 XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + d0 d1 d2 d3 sutel_quantizer
 
-.option reltol=1e-3 trtol=1 klu
+* Sparse solver: under KLU the operating point of a tied run at ff_cold failed gmin and
+* source stepping and fell back to a transient operating point, which can leave a latch
+* metastable.
+.option reltol=1e-3 trtol=1
 .save v(vdd) v(d0) v(d1) v(d2) v(d3) v(xq.xrom.eval)
 + v(xq.xrom.x0) v(xq.xrom.x1) v(xq.xrom.x2) v(xq.xrom.x3)
 + v(xq.xrom.x4) v(xq.xrom.x5) v(xq.xrom.x6) v(xq.xrom.x7)
