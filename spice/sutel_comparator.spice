@@ -56,26 +56,17 @@ XM16 TB SI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XM24 T TB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM25 T TB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dummy side, a copy of the buffer, the rail drivers and the ROM's loads on TB and T
+* dummy side
+* SD drives a copy of the isolation buffer, and MOS capacitors on SDI stand in for the rail
+* drivers' gates. A tied comparator regenerates any imbalance, so SD must follow S to a few
+* uV through the buffer's Miller capacitance. With one inverter copied the split at EVAL
+* start reached 63 mV at fs_hot, and with none 33 mV at tt. The rail drivers and the ROM's
+* rail loads are not copied, because S and SD stay low until the split passes a PMOS
+* threshold.
 XM32 SDN SD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM33 SDN SD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM34 SDI SDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM35 SDI SDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM17 TBD SDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM18 TBD SDI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM26 TD TBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM27 TD TBD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* copy of TB's load: two ROM gates, 48 fF of extracted rail inside the ROM (TB8) and the
-* 5 fF wire estimate to the ROM's edge
-XM22 VSS TBD DUMMY3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM23 DUMMY3 TBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2 TBD VSS sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97
-
-* copy of T's load: three ROM gates, 55 fF of extracted rail inside the ROM (T8) and the
-* 5 fF wire estimate to the ROM's edge
-XM19 VSS TD DUMMY1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM20 DUMMY1 TD DUMMY2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM21 DUMMY2 TD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1 TD VSS sky130_fd_pr__cap_mim_m3_1 w=5.27 l=5.27
+XM17 VSS SDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM18 VDD SDI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sutel_comparator

@@ -218,7 +218,7 @@ rebuilding the layout with `make layout` where the layout changes:
 | OTA | spice/sutel_ota.spice | two-stage Miller, PMOS input pair, MIM Cc with a res_high_po nulling resistor |
 | Difference amplifier | spice/sutel_frontend.spice | bias, OTA and four resistors from one 50 kOhm W 1.41 unit (R2 is four units), 72 fF MIM lead capacitors across R2 |
 | Ladder | spice/sutel_ladder.spice | sixteen 2.5 kOhm res_high_po units, 1 pF MIM on every tap |
-| Comparator | spice/sutel_comparator.spice | StrongARM, a split sense stage on each output, T and TB from one side through an isolation buffer, copies of their loads on the other |
+| Comparator | spice/sutel_comparator.spice | StrongARM, a split sense stage on each output, T and TB from one side through an isolation buffer, a copy of the buffer's gate load on the other |
 | ROM | spice/sutel_rom.spice, layout/sutel_layout.py | sixteen select lines, word lines, four bit lines with keepers, replica comparator and clock phases, drawn |
 | Output latch | spice/sutel_latch.spice, layout/sutel_layout.py | level-sensitive latch with a low input threshold for the bit lines' reduced high level, drawn |
 | Quantizer | spice/sutel_quantizer.spice | fifteen comparators with 50 kOhm, 1 pF isolation on IN and on REF, the ROM and four latches |

@@ -148,11 +148,40 @@ extracted ROM and latches).
 comparator's own drift at ss_hot, ff_cold and fs_hot in the first run at every corner.
 The nudge is 10 uA.
 
+**Dummy side trimmed.** The dummy side copied the isolation buffer, both rail drivers and
+the ROM's loads on TB and T (15 transistors and two MIM capacitors), although S and SD stay
+low until the split passes a PMOS threshold. A tied comparator regenerates any imbalance
+between OUTA and OUTB, so the copy must hold SD to within a few uV of S through the
+buffer's Miller capacitance. Three trims were tried with `signoff sim` of the meta bench
+(extracted ROM and latches, comparator 8 tied where a single run is named):
+
+| Dummy side | Split at EVAL start (meta_held, at most 100 mV) |
+|---|---|
+| full copy, before the trim | 0.016 mV at tt, 3.44 mV at fs_hot (CI run of d4f6a1b), 1.20 mV at fs_hot (single run) |
+| MOS capacitors on SD copying the buffer's first gate | 33 mV at tt (single run), meta_late_resolved missed |
+| first buffer inverter, MOS capacitors on SDN | 0.028 mV at tt, 0.124 mV at ss_hot, 63 mV at fs_hot with meta_late_resolved missed |
+| both buffer inverters, MOS capacitors on SDI copying the rail drivers' gates | 0.016 mV at tt, 0.068 mV at ss_hot, 0.026 mV at ff_cold, under 0.0001 mV at sf_cold, 3.56 mV at fs_hot |
+
+The last is kept: 6 dummy devices in place of 17, and 29 in the comparator in place of 38.
+Every meta row was met at the five corners, and the late bench at fs_hot and ss_hot.
+
 ## Benches
 
 **Wrong decisions from the solver.** With a 20 ns step limit and the default `trtol`, a
 comparator with 60 mV of overdrive resolved the wrong way, because the solver stepped
 across its regeneration. Every bench that clocks comparators sets `trtol=1`.
+
+**KLU and benches with many operating points.** Under `.option klu` the meta and late
+benches, which alter the taps and rerun a short transient many times, lost their
+operating points. Two tied runs of the meta bench at ff_cold failed dynamic gmin and
+source stepping, and one fell back to a transient operating point (51 s, against 36 s
+with Sparse for the same two runs, and 45 s under KLU with `gminfactor=3`). With the
+trimmed comparator the whole meta bench at ff_cold ended in "Transient op failed" in two
+runs. The late bench needed true gmin stepping for each run at fs_hot and ss_hot and had
+finished 3 of its 13 runs after 8.5 minutes, where Sparse finished all 13 in 52 s. Both
+benches keep the Sparse solver. The ramp, bubble, power, ROM and latch benches solve their
+one operating point under KLU by dynamic gmin stepping at every corner that was tried
+(the quantizer at all five, the channel at tt and ff_cold).
 
 **Comments that disagreed with the circuit.** Three comments gave inverter trips that a DC
 sweep at tt contradicts: the replica's decision detect trips at 0.97 V (written 0.4 V),
