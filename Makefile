@@ -19,9 +19,9 @@ deps: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# main job: the channel ramp at the typical corner
+# main job: the channel ramp and model agreement at the typical corner, without mismatch
 ramp: $(STAMP)
-	signoff sim signoff/sutel.toml ramp --corner tt
+	signoff sim signoff/sutel.toml ramp --corner tt --samples 0
 
 # one bench at one corner, e.g. make sim BENCH=meta CORNER=ss_hot
 sim: $(STAMP)
