@@ -32,6 +32,10 @@ READ_MARGIN_S = 0.5e-9
 STEP_S = 0.1e-9
 TRTOL = 0.5
 
+# idle front end and ladder
+SPARE_VREF_V = 0.9
+SPARE_VREFH_V = 1.3
+
 NAME = "threshold_runs"
 TITLE = "SUTEL comparator thresholds, fifteen bisections in the quantizer"
 
@@ -356,15 +360,28 @@ def fixture(in_level_v, source_ohm, tap_ohm):
         f"VIN in_source 0 {in_level_v:.9g}",
         f"RIN in_source in {source_ohm:.9g}",
         "",
-        "* taps, each from its own source through the ladder's resistance, with its own",
-        "* decoupling capacitor so that it recovers from the kick as in the channel",
+        "* taps, each from its own source through the ladder's resistance",
     ]
     for k in range(1, COMPARATORS + 1):
         lines.append(f"VTAP{k} tap{k}_source 0 {in_level_v:.9g}")
         lines.append(f"RTAP{k} tap{k}_source tap{k} {tap_ohm[k - 1]:.9g}")
-        lines.append(f"XCTAP{k} tap{k} 0 sutel_ladder_decap")
+    spare_taps = " ".join(f"spare_tap{k}" for k in range(1, COMPARATORS + 1))
+    lines += [
+        "",
+        "* idle copies of the front end and ladder, ahead of the quantizer",
+        "* ngspice draws mismatch in netlist order. With the channel's blocks in the channel's",
+        "* order the comparators of a mismatch sample get the draws that they get in the channel.",
+        f"VSPARE_REF spare_vref 0 {SPARE_VREF_V:g}",
+        f"VSPARE_REFH spare_vrefh 0 {SPARE_VREFH_V:g}",
+        "XSPARE_FE vdd 0 spare_vref spare_vref spare_vref spare_out sutel_frontend",
+        f"XSPARE_LADDER spare_vrefh spare_vref {spare_taps} 0 sutel_ladder",
+    ]
     taps = " ".join(f"tap{k}" for k in range(1, COMPARATORS + 1))
     lines += ["", f"XQ vdd 0 clk in {taps} d0 d1 d2 d3 sutel_quantizer", ""]
+
+    # decouple each tap so that it recovers from the kick as in the channel
+    lines += [f"XCTAP{k} tap{k} 0 sutel_ladder_decap" for k in range(1, COMPARATORS + 1)]
+    lines.append("")
 
     saved = ["v(clk)", "v(in)", "v(xq.xrom.eval)"]
     for k in range(1, COMPARATORS + 1):
@@ -555,7 +572,8 @@ def control(in_level_v):
 def measure_thresholds(corner, in_level_v, source_ohm, taps_v, tap_ohm):
     in_level_v, source_ohm, taps_v, tap_ohm = check_inputs(in_level_v, source_ohm, taps_v, tap_ohm)
     body = "\n".join(fixture(in_level_v, source_ohm, tap_ohm) + [""] + control(in_level_v))
-    figures = simulate(corner, NAME, TITLE, body, levels=("sutel_quantizer.spice",),
+    figures = simulate(corner, NAME, TITLE, body,
+                       levels=("sutel_frontend.spice", "sutel_quantizer.spice"),
                        expect=("supply_v", "read_at_s", "conversions", "failed"))
     if abs(figures["supply_v"] - corner.vdd) > 1e-3:
         raise SimulationError(f"deck supply is {figures['supply_v']} V, the corner's {corner.vdd} V")
