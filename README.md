@@ -64,6 +64,10 @@ The project adds rows of its own, all met at every corner in the same run:
 | rom_code_errors, rom_lines: drawn ROM and latches alone, 16 codes and 7 bubble patterns | 0 readings, 1 line | 0, 1 | 0, 1 |
 | latch_errors: drawn latch alone, written and held | 0 readings | 0 | 0 |
 
+The project row model_agreement_mismatch (at most 0.3 LSB on two fixed-seed mismatch
+samples at tt) was added after that run. `signoff sim` of the ramp bench at tt gave
+0.125 LSB in both samples (model and transistors, ROM and latches extracted).
+
 Both configurations end in SIGNOFF PASS in that run: signoff/sutel.toml (30 of 30 rows,
 3 of 3 planted faults) and signoff/sutel_rom.toml (DRC, LVS, extraction, its 4 rows and
 its planted fault). signoff/pending is empty.

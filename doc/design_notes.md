@@ -50,6 +50,28 @@ listed after the short benches, so it starts once the ramps are well under way. 
 it first would shorten the wall time. The gain-five fault reruns the sndr row (15 runs,
 471 s).
 
+The following changes were made to bring CI toward 30 minutes. Each was measured with
+one bench at one corner, the two runs side by side under `signoff sim` on the shared
+machine, and CPU time is that of the whole `signoff sim` (about 10 s of it is the ROM's
+extraction).
+
+| Change | Run | Before | After |
+|---|---|---|---|
+| `.option klu` in the transient decks | ten conversions of the channel ramp at tt, 3,568 time points either way, D within 1 uV | 57.2 s CPU (Sparse) | 44.9 s CPU |
+| comparator's dummy side trimmed (29 devices in place of 38) | the same ten conversions, KLU | 45.0 s CPU, 3,568 points | 44.9 s CPU, 3,490 points |
+| one transistor ramp a corner, the agreement bench removed | CI run of this tree before the change | a ramp run (1067 to 1289 s) and an agreement run (1121 to 1372 s) a corner | one ramp bench a corner, 605 s at tt (566 s of transistor ramp, 37 s of block runs) |
+| reference gating fault aimed at rom_lines | `signoff run signoff/sutel_rom.toml -j 3` | the bubble bench at five corners (322 to 534 s a run in CI) | whole configuration in about 5 minutes, its two faults 209 s |
+| ramp one step longer, past +105 % | | 141 conversions | 142 conversions |
+| model_agreement_mismatch | `signoff sim ... ramp --corner tt --samples 2 -j 2` | | two more ramp runs at tt, 1742 s of CPU for all three runs |
+
+The trim of the dummy side saved no measurable time. KLU gave the same figures in the
+bubble bench at tt (204 s of CPU), the meta bench at tt and the offset bench at tt (four
+samples), and the same time for the offset bench. The meta and late benches keep Sparse
+(see Benches below). The ramp bench is the longest bench, at about 600 s of CPU a run,
+and is listed first so that its seven runs (five corners and two mismatch samples) start
+first. A whole `bash .ci/run` has not been run on this tree, so the effect on the
+76-minute total is not measured.
+
 ## Comparator and clock phases
 
 **Replica fell the wrong way after power-up.** The replica first had both gates at VDD and
@@ -180,8 +202,8 @@ trimmed comparator the whole meta bench at ff_cold ended in "Transient op failed
 runs. The late bench needed true gmin stepping for each run at fs_hot and ss_hot and had
 finished 3 of its 13 runs after 8.5 minutes, where Sparse finished all 13 in 52 s. Both
 benches keep the Sparse solver. The ramp, bubble, power, ROM and latch benches solve their
-one operating point under KLU by dynamic gmin stepping at every corner that was tried
-(the quantizer at all five, the channel at tt and ff_cold).
+one operating point under KLU, directly or by dynamic gmin stepping, and a short run of
+the quantizer and of the channel found it so at all five corners.
 
 **Comments that disagreed with the circuit.** Three comments gave inverter trips that a DC
 sweep at tt contradicts: the replica's decision detect trips at 0.97 V (written 0.4 V),
@@ -312,6 +334,20 @@ the ramp bench's `trtol=1`, and the bench stays past its aim.
 **Ramp count in the first agreement run.** The first agreement run at tt failed after its
 transistor ramp, because it expected 140 whole conversions where the record holds 141,
 as the ramp bench reads it. The check now expects one conversion a step.
+
+**Mismatch draws differed between the threshold deck and the channel.** The first run of
+model_agreement_mismatch (`signoff sim` of the ramp bench at tt, two samples, schematic
+with the ROM and latches extracted) missed with 0.375 LSB in sample 1 and 0.5 LSB in
+sample 2, against 0 without mismatch. The model's transitions 6, 7 and 10 of sample 1 lay
+0.375 LSB from the transistors', in opposite directions, which common mode cannot do.
+ngspice draws each device's mismatch in netlist order, and the threshold deck placed the
+quantizer first where the channel places the front end and ladder ahead of it, so the
+comparators of one sample got other draws in the two decks. The threshold deck now places
+idle copies of the front end and ladder ahead of the quantizer, and the tap decoupling
+after it. The same run then gave 0.125 LSB in both samples (13 of 15 transitions equal in
+sample 1) and 0 LSB without mismatch, so bisecting each comparator at its own common mode
+was not needed. The new draws left the sndr row met: 24.15 to 25.53 dB at tt and 24.02 to
+25.50 dB at fs_hot over the three samples (`signoff sim` of the sndr bench, model).
 
 **Sampling instants ahead of the edge.** A step on IN flips the decision when it lands
 36 ns before the CLK edge at tt, because of the isolation. The comparator's own instant is
