@@ -37,6 +37,7 @@ XLOAD t tb 0 sutel_rail_load
 * Every tran limits its step to 10 ps. With the default step and trtol the latch resolves on
 * truncation error, and decisions come out wrong for inputs of up to 20 mV.
 .tran 0.1n 20n 0 10p
+.option klu
 
 .control
 set num_threads=1
