@@ -4,8 +4,10 @@ SUTEL design review
 The plan was reviewed before any circuit was drawn, by readings that had only the
 specification, the plan and the locked limits. A second reading of the plan added
 four cases (10 to 13), and a reading of the first cut's netlists and benches, with
-short quantizer runs, added seven more (14 to 20). Each finding below was worked as a concrete failing case. The
-last column names the bench, row or run that now covers it.
+short quantizer runs, added seven more (14 to 20). A reading of the built channel, with its
+netlists, benches, configurations, model and documents, added seven more (21 to 27), some of
+them checked by runs. Each finding below was worked as a concrete failing case. The last
+column names the bench, row or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -99,9 +101,9 @@ last column names the bench, row or run that now covers it.
      - Fixed in the circuit: the second stage sources 18.8 to 37.7 uA over the corners. A
        450 kHz transient of the front end with the quantizer load, run once outside CI
        before REF was isolated, showed 2.5 to 5 mV of residual error after the loop delay
-       at tt, ss_hot and sf_cold. No bench in CI repeats it, and the model's slew term is
-       not built yet.
-     - sndr row, listed in signoff/pending until the model exists
+       at tt, ss_hot and sf_cold. The model now carries the front end's slew limits and
+       its phase delay at 450 kHz, measured in block runs at each corner.
+     - sndr row (model); ``make sine-check`` against transistors
    * - 12
      - Benches that read D just before CLK falls would pass a latch that loses its code
        after the bit lines precharge.
@@ -114,10 +116,10 @@ last column names the bench, row or run that now covers it.
      - Thresholds taken from the whole channel make the agreement row compare the
        channel with itself.
      - serious
-     - Not built yet. The model's thresholds must come from the quantizer block driven
-       through the front end's measured output impedance, and its gain and offset from
-       the front-end block; only the compared ramp uses the whole channel.
-     - model_agreement row, listed in signoff/pending
+     - The model's thresholds come from the quantizer block driven through the front
+       end's measured output impedance, and its gain and offset from the front-end block.
+       Only the compared ramp uses the whole channel.
+     - model_agreement and model_agreement_mismatch rows
    * - 14
      - A bubble pattern with comparators 1 to 6 and 7 at one, 9 to 15 at zero, and
        comparator 8 within 10 uV of its threshold (tt and sf_cold). T8, taken from OUTA
@@ -176,13 +178,83 @@ last column names the bench, row or run that now covers it.
        conversion, 60 conversions a sample, and the agreement bench's transistor ramp
        alone took 7 to 12 minutes a corner.
      - serious
-     - Not built yet. The thresholds will be bisected in the quantizer deck with IN fixed
-       and each REF fed from its own tap source, so one conversion advances all fifteen
-       bisections, and the agreement bench runs its own ramp within 10 minutes a corner.
-     - model and model_agreement, listed in signoff/pending
+     - The thresholds are bisected in the quantizer deck with IN fixed and each REF fed
+       from its own tap source, so one conversion advances all fifteen bisections. The
+       agreement is read from the ramp bench's own transistor ramp (see 27).
+     - sndr and ramp benches
    * - 20
      - About 6.5 uA flows into VREF, so a 1 kOhm reference source gives about 1.6 % gain
        error, 0.26 LSB at full scale.
      - minor
-     - The datasheet will state the source impedance that VREF and VREFH may have.
-     - datasheet, listed in signoff/pending
+     - The datasheet states the source impedance that VREF and VREFH may have. The
+       estimate left out VREFH's current and is corrected by 24.
+     - datasheet; ``make reference-impedance``
+   * - 21
+     - The sndr row holds on its three fixed-seed samples but not over the channels that
+       would be built. The OTA's input offset (about 1.7 mV sigma) reaches OUT through a
+       noise gain of 5, and the full-scale sine clips at one end. Over 30 samples at fs_hot
+       the sndr bench gave 22.998 to 25.591 dB, with one sample under 23 dB and the front
+       end's output at zero input at 7.3 mV sigma.
+     - serious
+     - The input pair is W 60 L 4 (six times the gate area) and the mirror W 2 L 8. Lead
+       capacitors of 0.35 pF across R2 keep R1 C_in = R2 C_f, so the feedback ratio stays
+       flat with the pair's 0.96 pF of gate, and Cc is 0.40 pF. The output offset is
+       3.3 to 3.7 mV sigma and the phase margin at least 64.4 deg. The closed-loop
+       bandwidth fell from 3.6 to 1.8 MHz at tt, which the model carries.
+     - row frontend_offset_sigma (30 samples at every corner, at most 4.5 mV);
+       ``make sndr-yield`` (30 samples at tt and fs_hot)
+   * - 22
+     - The model's comparator runs and the offset bench loaded T with three ROM gates and
+       5 fF and TB with two gates that the ROM no longer has, where the channel puts about
+       55 fF and 48 fF of extracted rail on them. T rose about 0.37 ns later in the
+       channel than in the model.
+     - serious
+     - Both fixtures place one subcircuit of the rail loads (spice/sutel_rail_load.spice):
+       the extracted rail capacitance with the coupling between T and TB, the five ROM
+       gates on the two rails and the wire estimate, with its gates checked against the
+       ROM's netlist by pytest. The heavier load showed that the model held late decisions
+       off from EVAL start, where the ROM cuts the line below only when TB falls after that
+       line's select node has fallen. The model now takes that deadline from block runs.
+     - sndr, model_agreement and model_agreement_mismatch rows; offset_sigma
+   * - 23
+     - The crossings were run before the gain network's units were widened and given lead
+       capacitors, so their phase margins describe a front end that no longer exists.
+     - serious
+     - ``make crossings`` was run again on the front end of 21, with the front end's
+       offset bench added to the crossing runs.
+     - crossings/RESULTS.md and the design notes
+   * - 24
+     - Finding 20 counted only the current into VREF. The ladder also draws 10 uA from
+       VREFH, so a 1 kOhm source shrinks the span by about 16.5 mV and moves code 15's
+       threshold by about 0.62 LSB, and 100 Ohm by about 0.06 LSB, not under 0.03 LSB.
+     - minor
+     - The channel's common-mode deck was run with 50 Ohm, 100 Ohm and 1 kOhm reference
+       sources, and the datasheet gives the measured shift and the largest source
+       impedance from that run.
+     - ``make reference-impedance``; datasheet
+   * - 25
+     - The ramp of 141 steps from -0.8 LSB ends at 16.7 LSB, 104.4 % of full scale, short
+       of the +105 % that the specification asks for.
+     - minor
+     - The ramp has 142 steps and ends at 16.825 LSB.
+     - ramp bench (rows ramp_codes, ramp_monotonic)
+   * - 26
+     - model_agreement compares the nominal circuit only, where model and transistors put
+       every transition at k + 0.0125 LSB almost by construction, so the per-sample
+       threshold map under the sndr row is never tested.
+     - serious
+     - A row compares the model with the transistor ramp of two mismatch samples at tt.
+       Its first run missed by 0.375 and 0.5 LSB because the threshold deck drew the
+       comparators' mismatch in another netlist order than the channel. The deck now
+       places idle copies of the front end and ladder ahead of the quantizer.
+     - row model_agreement_mismatch
+   * - 27
+     - CI took 76 minutes against 30. The agreement bench ran a second transistor ramp of
+       the whole channel at every corner, and the gating fault reran the 56-conversion
+       bubble bench at every corner.
+     - serious
+     - KLU in every transient deck with one operating point (meta and late keep Sparse,
+       since KLU lost their repeated operating points, and the noise deck keeps it for
+       .noise). The ramp bench gives the model agreement from its own ramp, the agreement
+       bench is gone, and the gating fault is aimed at the drawn ROM's own bench.
+     - CI wall time of each run, recorded in the design notes
