@@ -1,8 +1,8 @@
 # Crossing runs
 
-These figures were made by `make crossings` on commit ea6cc78. It runs `signoff sim crossings/crossings.toml BENCH --corner CORNER` once for each bench and corner below. The drawn cells (sutel_rom, sutel_latch) were simulated from their extracted layouts, and every other block as its schematic with estimated wire loads. The Runs table gives the netlists that signoff named for each run. The limits and the verdicts are those that signoff printed for the rows of the sign-off configuration and of the crossing configuration. The power rows are stated by the specification at typical only, so at a crossing they are given for reference.
+These figures were made by `make crossings` on commit 945893d. It runs `signoff sim crossings/crossings.toml BENCH --corner CORNER` once for each bench and corner below. The drawn cells (sutel_rom, sutel_latch) were simulated from their extracted layouts, and every other block as its schematic with estimated wire loads. The Runs table gives the netlists that signoff named for each run. The limits and the verdicts are those that signoff printed for the rows of the sign-off configuration and of the crossing configuration. The power rows are stated by the specification at typical only, so at a crossing they are given for reference.
 
-The offset bench ran its 30 fixed-seed mismatch samples at each crossing. The input common mode is the mean of INP and INN, and the common-mode bench converts the centre of every code once at 0 mV and once at 50 mV.
+The offset and frontend_offset benches ran their 30 fixed-seed mismatch samples at each crossing. The input common mode is the mean of INP and INN, and the common-mode bench converts the centre of every code once at 0 mV and once at 50 mV.
 
 ## Corners
 
@@ -24,22 +24,26 @@ The table holds every figure that a row judges and the other figures that each b
 | bias | startup | bias_ua | bias_startup | fast_hot_low | 1.27663 uA | at least 0.5 | met on the schematic |
 | bias | startup | bias_ua | bias_startup | ss_hot_passive_low | 1.38491 uA | at least 0.5 | met on the schematic |
 | bias | startup | bias_ua | bias_startup | ff_cold_passive_high | 0.660991 uA | at least 0.5 | met on the schematic |
-| bias | startup | supply_ua |  | slow_cold | 23.901 |  | printed, no row |
-| bias | startup | supply_ua |  | fast_hot_low | 43.441 |  | printed, no row |
-| bias | startup | supply_ua |  | ss_hot_passive_low | 47.064 |  | printed, no row |
+| bias | startup | supply_ua |  | slow_cold | 23.903 |  | printed, no row |
+| bias | startup | supply_ua |  | fast_hot_low | 43.445 |  | printed, no row |
+| bias | startup | supply_ua |  | ss_hot_passive_low | 47.069 |  | printed, no row |
 | bias | startup | supply_ua |  | ff_cold_passive_high | 22.706 |  | printed, no row |
-| front end | stb | pm_deg | phase_margin | slow_cold | 65.7388 deg (2 values from 65.739 to 65.881) | at least 55 | met on the schematic |
-| front end | stb | pm_deg | phase_margin | fast_hot_low | 64.1035 deg (2 values from 64.103 to 64.298) | at least 55 | met on the schematic |
-| front end | stb | pm_deg | phase_margin | ss_hot_passive_low | 63.4185 deg (2 values from 63.419 to 63.615) | at least 55 | met on the schematic |
-| front end | stb | pm_deg | phase_margin | ff_cold_passive_high | 66.4398 deg (2 values from 66.44 to 66.587) | at least 55 | met on the schematic |
-| front end | stb | gbw_mhz |  | slow_cold | 2.4031..2.4183 |  | printed, no row |
-| front end | stb | gbw_mhz |  | fast_hot_low | 3.6011..3.628 |  | printed, no row |
-| front end | stb | gbw_mhz |  | ss_hot_passive_low | 3.8141..3.8429 |  | printed, no row |
-| front end | stb | gbw_mhz |  | ff_cold_passive_high | 2.307..2.3212 |  | printed, no row |
-| front end | stb | dc_loop_gain_db |  | slow_cold | 69.125 |  | printed, no row |
-| front end | stb | dc_loop_gain_db |  | fast_hot_low | 66.144 |  | printed, no row |
-| front end | stb | dc_loop_gain_db |  | ss_hot_passive_low | 66.303 |  | printed, no row |
-| front end | stb | dc_loop_gain_db |  | ff_cold_passive_high | 68.982 |  | printed, no row |
+| front end | stb | pm_deg | phase_margin | slow_cold | 73.0189 deg (2 values from 73.019 to 73.036) | at least 55 | met on the schematic |
+| front end | stb | pm_deg | phase_margin | fast_hot_low | 67.7575 deg | at least 55 | met on the schematic |
+| front end | stb | pm_deg | phase_margin | ss_hot_passive_low | 66.3809 deg (2 values from 66.381 to 66.387) | at least 55 | met on the schematic |
+| front end | stb | pm_deg | phase_margin | ff_cold_passive_high | 73.9279 deg (2 values from 73.928 to 73.945) | at least 55 | met on the schematic |
+| front end | stb | gbw_mhz |  | slow_cold | 1.6238..1.6351 |  | printed, no row |
+| front end | stb | gbw_mhz |  | fast_hot_low | 2.3459..2.3641 |  | printed, no row |
+| front end | stb | gbw_mhz |  | ss_hot_passive_low | 2.4901..2.5093 |  | printed, no row |
+| front end | stb | gbw_mhz |  | ff_cold_passive_high | 1.5462..1.557 |  | printed, no row |
+| front end | stb | dc_loop_gain_db |  | slow_cold | 74.895..74.895 |  | printed, no row |
+| front end | stb | dc_loop_gain_db |  | fast_hot_low | 71.52 |  | printed, no row |
+| front end | stb | dc_loop_gain_db |  | ss_hot_passive_low | 71.827 |  | printed, no row |
+| front end | stb | dc_loop_gain_db |  | ff_cold_passive_high | 74.66..74.66 |  | printed, no row |
+| front end | frontend_offset | offset_mv | frontend_offset_sigma | slow_cold | 3.588807 mV (sigma of 30 samples) | at most 4.5 | met on the schematic |
+| front end | frontend_offset | offset_mv | frontend_offset_sigma | fast_hot_low | 3.338563 mV (sigma of 30 samples) | at most 4.5 | met on the schematic |
+| front end | frontend_offset | offset_mv | frontend_offset_sigma | ss_hot_passive_low | 3.254769 mV (sigma of 30 samples) | at most 4.5 | met on the schematic |
+| front end | frontend_offset | offset_mv | frontend_offset_sigma | ff_cold_passive_high | 3.677909 mV (sigma of 30 samples) | at most 4.5 | met on the schematic |
 | comparator | offset | offset_mv | offset_sigma | slow_cold | 2.164898 mV (sigma of 30 samples) | at most 5 | met on the schematic |
 | comparator | offset | offset_mv | offset_sigma | fast_hot_low | 2.755939 mV (sigma of 30 samples) | at most 5 | met on the schematic |
 | comparator | offset | offset_mv | offset_sigma | ss_hot_passive_low | 2.521207 mV (sigma of 30 samples) | at most 5 | met on the schematic |
@@ -48,26 +52,26 @@ The table holds every figure that a row judges and the other figures that each b
 | comparator | offset | offset_mv | offset_sigma_stretch | fast_hot_low | 2.755939 mV (sigma of 30 samples) | at most 3 | met on the schematic (stretch) |
 | comparator | offset | offset_mv | offset_sigma_stretch | ss_hot_passive_low | 2.521207 mV (sigma of 30 samples) | at most 3 | met on the schematic (stretch) |
 | comparator | offset | offset_mv | offset_sigma_stretch | ff_cold_passive_high | 2.118796 mV (sigma of 30 samples) | at most 3 | met on the schematic (stretch) |
-| channel | power | total_uw | power_stretch | slow_cold | 59.8654 uW | at most 100 | met on the schematic (stretch) |
-| channel | power | total_uw | power_stretch | fast_hot_low | 111.248 uW | at most 100 | missed on the schematic (stretch) |
-| channel | power | total_uw | power_stretch | ss_hot_passive_low | 100.988 uW | at most 100 | missed on the schematic (stretch) |
-| channel | power | total_uw | power_stretch | ff_cold_passive_high | 65.0811 uW | at most 100 | met on the schematic (stretch) |
-| channel | power | total_uw | power_tt | slow_cold | 59.8654 uW | at most 200 | met on the schematic |
-| channel | power | total_uw | power_tt | fast_hot_low | 111.248 uW | at most 200 | met on the schematic |
-| channel | power | total_uw | power_tt | ss_hot_passive_low | 100.988 uW | at most 200 | met on the schematic |
-| channel | power | total_uw | power_tt | ff_cold_passive_high | 65.0811 uW | at most 200 | met on the schematic |
-| channel | power | supply_uw |  | slow_cold | 53.416 |  | printed, no row |
-| channel | power | supply_uw |  | fast_hot_low | 103.54 |  | printed, no row |
-| channel | power | supply_uw |  | ss_hot_passive_low | 92.987 |  | printed, no row |
-| channel | power | supply_uw |  | ff_cold_passive_high | 58.866 |  | printed, no row |
-| channel | power | reference_uw |  | slow_cold | 6.3986 |  | printed, no row |
-| channel | power | reference_uw |  | fast_hot_low | 7.6531 |  | printed, no row |
-| channel | power | reference_uw |  | ss_hot_passive_low | 7.945 |  | printed, no row |
-| channel | power | reference_uw |  | ff_cold_passive_high | 6.1634 |  | printed, no row |
-| channel | power | clock_uw |  | slow_cold | 0.050802 |  | printed, no row |
-| channel | power | clock_uw |  | fast_hot_low | 0.053707 |  | printed, no row |
-| channel | power | clock_uw |  | ss_hot_passive_low | 0.056604 |  | printed, no row |
-| channel | power | clock_uw |  | ff_cold_passive_high | 0.051523 |  | printed, no row |
+| channel | power | total_uw | power_stretch | slow_cold | 56.4708 uW | at most 100 | met on the schematic (stretch) |
+| channel | power | total_uw | power_stretch | fast_hot_low | 105.864 uW | at most 100 | missed on the schematic (stretch) |
+| channel | power | total_uw | power_stretch | ss_hot_passive_low | 98.2466 uW | at most 100 | met on the schematic (stretch) |
+| channel | power | total_uw | power_stretch | ff_cold_passive_high | 60.9542 uW | at most 100 | met on the schematic (stretch) |
+| channel | power | total_uw | power_tt | slow_cold | 56.4708 uW | at most 200 | met on the schematic |
+| channel | power | total_uw | power_tt | fast_hot_low | 105.864 uW | at most 200 | met on the schematic |
+| channel | power | total_uw | power_tt | ss_hot_passive_low | 98.2466 uW | at most 200 | met on the schematic |
+| channel | power | total_uw | power_tt | ff_cold_passive_high | 60.9542 uW | at most 200 | met on the schematic |
+| channel | power | supply_uw |  | slow_cold | 50.091 |  | printed, no row |
+| channel | power | supply_uw |  | fast_hot_low | 98.074 |  | printed, no row |
+| channel | power | supply_uw |  | ss_hot_passive_low | 90.332 |  | printed, no row |
+| channel | power | supply_uw |  | ff_cold_passive_high | 54.665 |  | printed, no row |
+| channel | power | reference_uw |  | slow_cold | 6.3293 |  | printed, no row |
+| channel | power | reference_uw |  | fast_hot_low | 7.7367 |  | printed, no row |
+| channel | power | reference_uw |  | ss_hot_passive_low | 7.8577 |  | printed, no row |
+| channel | power | reference_uw |  | ff_cold_passive_high | 6.2318 |  | printed, no row |
+| channel | power | clock_uw |  | slow_cold | 0.050321 |  | printed, no row |
+| channel | power | clock_uw |  | fast_hot_low | 0.053696 |  | printed, no row |
+| channel | power | clock_uw |  | ss_hot_passive_low | 0.056588 |  | printed, no row |
+| channel | power | clock_uw |  | ff_cold_passive_high | 0.057516 |  | printed, no row |
 | quantizer and ROM | bubble | lines | bubble_lines | slow_cold | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | bubble | lines | bubble_lines | fast_hot_low | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | bubble | lines | bubble_lines | ss_hot_passive_low | 1 lines | at least 1, at most 1 | met on the schematic |
@@ -89,9 +93,9 @@ The table holds every figure that a row judges and the other figures that each b
 | quantizer and ROM | meta | lines | meta_lines | ss_hot_passive_low | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | meta | lines | meta_lines | ff_cold_passive_high | 1 lines | at least 1, at most 1 | met on the schematic |
 | quantizer and ROM | meta | split_mv | meta_held | slow_cold | 0.0001 mV (2 values from 0 to 0.0001) | at most 100 | met on the schematic |
-| quantizer and ROM | meta | split_mv | meta_held | fast_hot_low | 0.0635 mV (15 values from 0.0014 to 0.0635) | at most 100 | met on the schematic |
-| quantizer and ROM | meta | split_mv | meta_held | ss_hot_passive_low | 0.0543 mV (15 values from 0.0013 to 0.0543) | at most 100 | met on the schematic |
-| quantizer and ROM | meta | split_mv | meta_held | ff_cold_passive_high | 0.0214 mV (15 values from 0.0031 to 0.0214) | at most 100 | met on the schematic |
+| quantizer and ROM | meta | split_mv | meta_held | fast_hot_low | 0.0727 mV (15 values from 0 to 0.0727) | at most 100 | met on the schematic |
+| quantizer and ROM | meta | split_mv | meta_held | ss_hot_passive_low | 0.0594 mV (15 values from 0.0032 to 0.0594) | at most 100 | met on the schematic |
+| quantizer and ROM | meta | split_mv | meta_held | ff_cold_passive_high | 0.0218 mV (15 values from 0.0032 to 0.0218) | at most 100 | met on the schematic |
 | quantizer and ROM | meta | late_resolved | meta_late_resolved | slow_cold | 1 cases | at least 1 | met on the schematic |
 | quantizer and ROM | meta | late_resolved | meta_late_resolved | fast_hot_low | 1 cases | at least 1 | met on the schematic |
 | quantizer and ROM | meta | late_resolved | meta_late_resolved | ss_hot_passive_low | 1 cases | at least 1 | met on the schematic |
@@ -120,10 +124,10 @@ The table holds every figure that a row judges and the other figures that each b
 | channel | common_mode | cm0_code_errors | cm0_codes | slow_cold | 0 conversions | at most 0 | met on the schematic |
 | channel | common_mode | cm50_code_errors | cm50_codes | tt | 0 conversions | at most 0 | met on the schematic |
 | channel | common_mode | cm50_code_errors | cm50_codes | slow_cold | 0 conversions | at most 0 | met on the schematic |
-| channel | common_mode | cm0_vout_error_lsb |  | tt | -0.0416 |  | printed, no row |
-| channel | common_mode | cm0_vout_error_lsb |  | slow_cold | -0.0184 |  | printed, no row |
-| channel | common_mode | cm50_vout_error_lsb |  | tt | -0.0366 |  | printed, no row |
-| channel | common_mode | cm50_vout_error_lsb |  | slow_cold | -0.0306 |  | printed, no row |
+| channel | common_mode | cm0_vout_error_lsb |  | tt | -0.045 |  | printed, no row |
+| channel | common_mode | cm0_vout_error_lsb |  | slow_cold | -0.0335 |  | printed, no row |
+| channel | common_mode | cm50_vout_error_lsb |  | tt | -0.0655 |  | printed, no row |
+| channel | common_mode | cm50_vout_error_lsb |  | slow_cold | -0.0381 |  | printed, no row |
 
 ## Runs
 
@@ -133,25 +137,29 @@ The table holds every figure that a row judges and the other figures that each b
 | startup | fast_hot_low | 1 | Schematic of sutel_bias, sutel_ota | rows met |
 | startup | ss_hot_passive_low | 1 | Schematic of sutel_bias, sutel_ota | rows met |
 | startup | ff_cold_passive_high | 1 | Schematic of sutel_bias, sutel_ota | rows met |
-| stb | slow_cold | 17 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
-| stb | fast_hot_low | 12 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
-| stb | ss_hot_passive_low | 12 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
-| stb | ff_cold_passive_high | 26 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
-| offset | slow_cold | 157 | Schematic of sutel_ladder, sutel_comparator | rows met |
-| offset | fast_hot_low | 168 | Schematic of sutel_ladder, sutel_comparator | rows met |
-| offset | ss_hot_passive_low | 165 | Schematic of sutel_ladder, sutel_comparator | rows met |
-| offset | ff_cold_passive_high | 174 | Schematic of sutel_ladder, sutel_comparator | rows met |
-| power | slow_cold | 102 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| power | fast_hot_low | 98 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| power | ss_hot_passive_low | 106 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| power | ff_cold_passive_high | 107 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| bubble | slow_cold | 419 | Schematic of sutel_comparator | rows met |
-| bubble | fast_hot_low | 387 | Schematic of sutel_comparator | rows met |
-| bubble | ss_hot_passive_low | 393 | Schematic of sutel_comparator | rows met |
-| bubble | ff_cold_passive_high | 431 | Schematic of sutel_comparator | rows met |
-| meta | slow_cold | 277 | Schematic of sutel_comparator | rows met |
-| meta | fast_hot_low | 229 | Schematic of sutel_comparator | rows met |
-| meta | ss_hot_passive_low | 226 | Schematic of sutel_comparator | rows met |
-| meta | ff_cold_passive_high | 308 | Schematic of sutel_comparator | rows met |
-| common_mode | tt | 228 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
-| common_mode | slow_cold | 251 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| stb | slow_cold | 15 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
+| stb | fast_hot_low | 9 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
+| stb | ss_hot_passive_low | 10 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
+| stb | ff_cold_passive_high | 19 | Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator | rows met |
+| frontend_offset | slow_cold | 9 | Schematic of sutel_ladder, sutel_bias, sutel_ota | rows met |
+| frontend_offset | fast_hot_low | 10 | Schematic of sutel_ladder, sutel_bias, sutel_ota | rows met |
+| frontend_offset | ss_hot_passive_low | 9 | Schematic of sutel_ladder, sutel_bias, sutel_ota | rows met |
+| frontend_offset | ff_cold_passive_high | 9 | Schematic of sutel_ladder, sutel_bias, sutel_ota | rows met |
+| offset | slow_cold | 137 | Schematic of sutel_ladder, sutel_comparator | rows met |
+| offset | fast_hot_low | 124 | Schematic of sutel_ladder, sutel_comparator | rows met |
+| offset | ss_hot_passive_low | 122 | Schematic of sutel_ladder, sutel_comparator | rows met |
+| offset | ff_cold_passive_high | 128 | Schematic of sutel_ladder, sutel_comparator | rows met |
+| power | slow_cold | 60 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| power | fast_hot_low | 58 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| power | ss_hot_passive_low | 57 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| power | ff_cold_passive_high | 74 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| bubble | slow_cold | 429 | Schematic of sutel_comparator | rows met |
+| bubble | fast_hot_low | 428 | Schematic of sutel_comparator | rows met |
+| bubble | ss_hot_passive_low | 390 | Schematic of sutel_comparator | rows met |
+| bubble | ff_cold_passive_high | 430 | Schematic of sutel_comparator | rows met |
+| meta | slow_cold | 271 | Schematic of sutel_comparator | rows met |
+| meta | fast_hot_low | 233 | Schematic of sutel_comparator | rows met |
+| meta | ss_hot_passive_low | 216 | Schematic of sutel_comparator | rows met |
+| meta | ff_cold_passive_high | 299 | Schematic of sutel_comparator | rows met |
+| common_mode | tt | 211 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
+| common_mode | slow_cold | 211 | Schematic of sutel_ladder, sutel_bias, sutel_ota, sutel_comparator | rows met |
