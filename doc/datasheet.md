@@ -46,11 +46,25 @@ until the next conversion.
 | VREF and VREFH source impedance | | 50 Ohm | 100 Ohm | see below |
 | CLK frequency | | 1 MHz | | 50 % duty, about 1 ns edges |
 
-The design review of the plan estimates that about 6.5 uA flows into VREF from
-the amplifier's feedback network and the ladder, and the ladder draws 10 uA from VREFH. A
-1 kOhm reference source would then shift full scale by 1.6 %, 0.26 LSB at the top code,
-so drive VREF and VREFH from sources of 100 Ohm or less, which keeps the error under
-0.03 LSB by the same estimate. The channel testbenches use 50 Ohm for both, and for CLK.
+About 6.5 uA flows into VREF from the amplifier's feedback network, and the ladder draws
+10 uA from VREFH. A source impedance on either reference therefore shrinks the span, and
+code 15's threshold moves by about 15/16 of that. `make reference-impedance` ran the
+channel's common-mode deck (the centre of every code at 0 mV and at 50 mV input common
+mode) at tt with equal source resistors on VREF and VREFH, on the tree of commit 945893d
+(schematic, ROM and latches extracted). Each figure is the mean over the 32 conversions,
+taken just before each sampling edge:
+
+| Source impedance | VREF rise | VREFH fall | Span | Tap 8 shift | Tap 15 shift | Code errors |
+|---|---|---|---|---|---|---|
+| 50 Ohm | 0.33 mV | 0.50 mV | 399.17 mV | +0.008 LSB | -0.026 LSB | 0 of 32 |
+| 100 Ohm | 0.66 mV | 0.99 mV | 398.35 mV | -0.008 LSB | -0.057 LSB | 0 of 32 |
+| 1 kOhm | 6.24 mV | 9.56 mV | 384.20 mV | -0.288 LSB | -0.587 LSB | 2 of 32 |
+
+A tap's shift is its threshold against its index in input LSB, with VOUT taken as
+following VREF. Drive VREF and VREFH from sources of 100 Ohm or less, which keeps code 15's
+threshold within 0.06 LSB. At 1 kOhm code 15's threshold moves by 0.59 LSB and the centre
+of code 14 (90.6 mV) is read as 15 at both common modes. The channel testbenches use 50 Ohm for both
+references, and for CLK.
 
 ## Characteristics
 

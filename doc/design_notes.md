@@ -371,9 +371,12 @@ With the kept sizing the sndr bench at fs_hot (model, block runs on the schemati
 ROM and latches extracted) gave 24.375 to 25.655 dB over 10 fixed-seed samples (median
 25.40 dB, none under 24 dB), with the front end's output at zero input at 3.38 mV sigma.
 Samples 1 to 3 gave 24.375, 25.655 and 25.585 dB. The lowest, sample 1, sat 6.1 mV under
-the median output at zero input. The 30-sample run at tt and fs_hot (`make sndr-yield`)
-was not made on this tree. Its target was run once with 3 samples at tt (24.825 to
-25.818 dB). With the gain-five patch applied, the sndr bench at tt with no mismatch gave
+the median output at zero input. `make sndr-yield` on the tree of commit 945893d, which also
+holds the comparator's rail loads, the model's late-decision deadline and the threshold
+deck's mismatch order, ran 30 fixed-seed samples at tt and fs_hot (model, generated table
+in sweeps/sndr_yield.md). Every sample met 23 dB: at tt 24.698 to 25.813 dB with a median of
+25.410 dB, and at fs_hot 24.644 (sample 6) to 25.648 dB with a median of 25.215 dB. The
+same bench before the change gave 22.998 dB at worst at fs_hot, with a median of 24.93 dB. With the gain-five patch applied, the sndr bench at tt with no mismatch gave
 15.657 dB and a gain of 5.0002, so that planted fault is still caught.
 
 ## Model
@@ -551,18 +554,23 @@ differed by 1. The lag is now the phase delay of the closed-loop response at 450
 model, not a delay, since a step lands about 36 ns before the edge and a sine about
 52 ns.
 
-**Transistor check at 450 kHz.** `make sine-check`, on the tree of commit d4f6a1b, ran 64
-conversions of a 453.1 kHz full-scale sine (29 cycles) through the whole channel, with the ROM and latches extracted,
+**Transistor check at 450 kHz.** `make sine-check` runs 64 conversions of a 453.1 kHz
+full-scale sine (29 cycles) through the whole channel, with the ROM and latches extracted,
 after two conversions to settle, at tt and ss_hot (nominal, no mismatch), and the model of
-the same corner at the same sample instants without its noise term:
+the same corner at the same sample instants without its noise term. On the tree of commit
+d4f6a1b, and again on the tree of commit 945893d after the front end's bandwidth fell from
+3.6 to 1.8 MHz at tt and 2.7 to 1.3 MHz at ss_hot:
 
-| Corner | SNDR, transistors | SNDR, model | Largest code difference | Codes that differ |
-|---|---|---|---|---|
-| tt | 25.49 dB | 26.10 dB | 1 | 5 of 64 |
-| ss_hot | 25.84 dB | 26.11 dB | 1 | 3 of 64 |
+| Corner | Tree | SNDR, transistors | SNDR, model | Largest code difference | Codes that differ |
+|---|---|---|---|---|---|
+| tt | d4f6a1b | 25.49 dB | 26.10 dB | 1 | 5 of 64 |
+| ss_hot | d4f6a1b | 25.84 dB | 26.11 dB | 1 | 3 of 64 |
+| tt | 945893d | 26.09 dB | 26.14 dB | 1 | 3 of 64 |
+| ss_hot | 945893d | 25.87 dB | 25.78 dB | 1 | 6 of 64 |
 
 A 64-sample SNDR is coarse, and each code that differs moves it by a few tenths of a dB.
-Every difference is of one code.
+Every difference is of one code, so the model follows the slower front end's gain and phase
+at 450 kHz.
 
 **A looser trtol for the agreement ramp.** To bring the agreement bench toward its
 10-minute aim, twelve conversions around transition 8 at tt were run with the extracted ROM
@@ -595,30 +603,35 @@ across the array is under 0.1 ns.
 
 ## Crossings
 
-`make crossings` (commit ea6cc78, generated table in crossings/RESULTS.md) ran the shortest
+`make crossings` (commit 945893d, generated table in crossings/RESULTS.md) ran the shortest
 bench of each block once at the crossings of the specification's ranges, with the ROM and
-latches from their extraction and every other block from its schematic. Every row was met.
+latches from their extraction and every other block from its schematic, after the front end
+gained its wider input pair, longer mirror and 0.35 pF lead capacitors. The front end's
+offset bench was added to the crossing runs. Every row was met.
 
 | Figure (row, limit) | slow_cold | fast_hot_low | ss_hot_passive_low | ff_cold_passive_high |
 |---|---|---|---|---|
 | Corner | ss, 1.7 V, -40 C, high | ff, 1.7 V, 105 C, low | ss, 1.7 V, 105 C, low | ff, 1.9 V, -40 C, high |
 | bias_ua (bias_startup, at least 0.5) | 0.702 | 1.277 | 1.385 | 0.661 |
-| pm_deg, worse clock phase (phase_margin, at least 55) | 65.7 | 64.1 | 63.4 | 66.4 |
-| offset sigma, 30 samples, mV (at most 5, stretch 3) | 2.16 | 2.76 | 2.52 | 2.12 |
-| total_uw (power_tt is stated at tt only) | 59.9 | 111.2 | 101.0 | 65.1 |
+| pm_deg, worse clock phase (phase_margin, at least 55) | 73.0 | 67.8 | 66.4 | 73.9 |
+| front-end offset sigma, 30 samples, mV (frontend_offset_sigma, at most 4.5) | 3.59 | 3.34 | 3.25 | 3.68 |
+| comparator offset sigma, 30 samples, mV (at most 5, stretch 3) | 2.16 | 2.76 | 2.52 | 2.12 |
+| total_uw (power_tt is stated at tt only) | 56.5 | 105.9 | 98.2 | 61.0 |
 | bubble: lines, worst error, hold mismatches | 1, 1 LSB, 0 | 1, 1 LSB, 0 | 1, 1 LSB, 0 | 1, 1 LSB, 0 |
-| meta: split at EVAL start, mV (meta_held, at most 100) | 0.0001 | 0.064 | 0.054 | 0.021 |
+| meta: split at EVAL start, mV (meta_held, at most 100) | 0.0001 | 0.073 | 0.059 | 0.022 |
 | meta: lines, error, held lines, held error, t_falls | 1, 0, 1, 0, 0 | 1, 0, 1, 0, 0 | 1, 0, 1, 0, 0 | 1, 0, 1, 0, 0 |
 | meta: late cases resolved, lines, error | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
 
-The common-mode deck converted the centre of every code at 0 mV and 50 mV of input common
-mode with no code error at tt and slow_cold. VOUT lay within 0.042 LSB of each code centre.
+The phase margins at the passive crossings were 63.4 to 66.4 deg in the first crossings
+run (commit ea6cc78), before the gain network's units were widened and given lead
+capacitors. They are now 66.4 to 73.9 deg.
 
-Power at fast and hot at low supply rose from 99 uW in the first crossings run to 111 uW
-after the isolation buffers, stronger rail drivers and the drawn ROM's wire capacitance
-went in. The 100 uW stretch goal and the 200 uW limit are stated at tt, where the channel
-draws well under both (see the results in the README), so this is recorded and not
-listed as pending.
+The common-mode deck converted the centre of every code at 0 mV and 50 mV of input common
+mode with no code error at tt and slow_cold. VOUT lay within 0.066 LSB of each code centre.
+
+Power at fast and hot at low supply is 105.9 uW, over the 100 uW stretch goal, which like
+the 200 uW limit is stated at tt, where the channel draws well under both (see the results
+in the README). This is recorded and not listed as pending.
 
 **Meta failed at three crossings after the first extraction.** The first crossings run
 with the drawn ROM missed meta_held (1.66 to 1.88 V) and meta_late_resolved at
@@ -635,3 +648,14 @@ reading, T rising inside EVAL (after the old word line for a delayed push), and 
 falling through mid-rail inside EVAL. The bubble 1111110x0000000 with comparator 8 at 0,
 +-10 uV and +-100 uV from its threshold gave one line and at most 1 LSB at both corners.
 Each corner took about 13 minutes on one core.
+
+## Reference impedance
+
+The first estimate of the reference source impedance counted only the 6.5 uA into VREF,
+and gave 0.26 LSB at 1 kOhm and under 0.03 LSB at 100 Ohm. The ladder also draws 10 uA from
+VREFH. `make reference-impedance` ran the common-mode deck at tt on the tree of commit
+945893d with 50 Ohm, 100 Ohm and 1 kOhm on both references (schematic, ROM and latches
+extracted). Code 15's threshold moved by -0.026, -0.057 and -0.587 LSB, with the span at
+399.17, 398.35 and 384.20 mV. At 1 kOhm the centre of code 14 read 15 at both common modes,
+so the target exits non-zero there. The datasheet keeps 100 Ohm as the largest source
+impedance, now with the measured 0.06 LSB.
