@@ -25,35 +25,37 @@ code k covers inputs from k to k + 1 LSB.
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of commit d4f6a1b
-on 2026-12-23 (76 min 29 s on 8 cores), at the five locked corners. The ROM and the output
-latches are simulated from their extracted layout (capacitance only) in every bench, and
-the comparators, ladder and front end from their schematics with estimated wire loads. The
-sndr row comes from the channel model, built by its bench from block runs of the same
-corner and mismatch sample, and model_agreement compares that model with a transistor
-ramp of the whole channel. The datasheet (doc/datasheet.md) gives the figures in full.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of commit a93918d
+on 2026-12-23 (2539 s, 42 min 19 s, on 8 cores), at the five locked corners. The ROM and the
+output latches are simulated from their extracted layout (capacitance only) in every bench,
+and the comparators, ladder and front end from their schematics with estimated wire loads.
+The sndr row comes from the channel model, built by its bench from block runs of the same
+corner and mismatch sample, and the model agreement compares that model with the ramp
+bench's own transistor ramp. The datasheet (doc/datasheet.md) gives the figures in full.
 
 | Row | Limit | tt | Worst of five corners |
 |---|---|---|---|
-| ramp_codes: distinct codes of the -5 % to +105 % ramp | at least 16 | 16 | 16 |
+| ramp_codes: distinct codes of the -5 % to +105 % ramp (142 steps) | at least 16 | 16 | 16 |
 | ramp_monotonic: steps where the code falls | 0 | 0 | 0 |
-| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (ss_hot) |
+| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (ss_hot, fs_hot, sf_cold) |
 | bubble_lines: lines selected, 16 codes and 40 bubble patterns | exactly 1 | 1 | 1 |
 | bubble_error: code against the count of ones | at most 1 LSB | 1 LSB | 1 LSB |
 | meta_error: one comparator tied, others beside its threshold | at most 1 LSB | 0 | 0 |
 | meta_lines | exactly 1 | 1 | 1 |
-| meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.016 mV | 3.44 mV (fs_hot) |
-| phase_margin, CLK low and high | at least 55 deg | 71.5 deg | 68.4 deg (ff_cold) |
+| meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.012 mV | 3.56 mV (fs_hot) |
+| phase_margin, CLK low and high | at least 55 deg | 71.2 deg | 64.4 deg (ff_cold) |
 | bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
 | offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.25 mV | 2.52 mV (ss_hot) |
-| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 78.9 uW | tt only |
-| sndr at 450.9 kHz, three fixed-seed mismatch samples (model, comparator noise an estimate from .noise) | at least 23 dB | 23.81 dB | 23.58 dB (fs_hot, sample 1) |
-| model_agreement on the fifteen transitions | at most 0.3 LSB | 0 | 0.125 LSB (ss_hot) |
+| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 75.6 uW | tt only |
+| sndr at 450.9 kHz, three fixed-seed mismatch samples (model, comparator noise an estimate from .noise) | at least 23 dB | 24.79 dB | 24.42 dB (sf_cold, sample 1) |
+| model_agreement on the fifteen transitions | at most 0.3 LSB | 0 | 0.125 LSB (ss_hot, sf_cold, fs_hot) |
 
 The project adds rows of its own, all met at every corner in the same run:
 
 | Row | Limit | tt | Worst of five corners |
 |---|---|---|---|
+| frontend_offset_sigma: OUT - VREF - 4 (INP - INN) at mid-scale, 30 samples (schematic) | at most 4.5 mV | 3.48 mV | 3.65 mV (sf_cold) |
+| model_agreement_mismatch: the agreement on two fixed-seed samples at tt | at most 0.3 LSB | 0 and 0.125 LSB | tt only |
 | ramp_hold, bubble_hold: the three readings of D disagree | 0 conversions | 0 | 0 |
 | ramp_kick: differential kick near threshold | at most 0.1 LSB | 0.045 LSB | 0.076 LSB (ff_cold) |
 | meta_late_resolved, meta_late_lines, meta_late_error | 1 case, 1 line, at most 1 LSB | 1, 1, 0 | 1, 1, 0 |
@@ -64,27 +66,35 @@ The project adds rows of its own, all met at every corner in the same run:
 | rom_code_errors, rom_lines: drawn ROM and latches alone, 16 codes and 7 bubble patterns | 0 readings, 1 line | 0, 1 | 0, 1 |
 | latch_errors: drawn latch alone, written and held | 0 readings | 0 | 0 |
 
-The project row model_agreement_mismatch (at most 0.3 LSB on two fixed-seed mismatch
-samples at tt) was added after that run. `signoff sim` of the ramp bench at tt gave
-0.125 LSB in both samples (model and transistors, ROM and latches extracted).
+Both configurations end in SIGNOFF PASS in that run: signoff/sutel.toml (32 of 32 rows,
+2 of 2 planted faults) and signoff/sutel_rom.toml (DRC, LVS, extraction, its 4 rows and
+its 2 planted faults). signoff/pending is empty.
 
-Both configurations end in SIGNOFF PASS in that run: signoff/sutel.toml (30 of 30 rows,
-3 of 3 planted faults) and signoff/sutel_rom.toml (DRC, LVS, extraction, its 4 rows and
-its planted fault). signoff/pending is empty.
+The run took 42 min 19 s, past the 30-minute aim. The rows of signoff/sutel.toml took
+2096 s, its faults 255 s and signoff/sutel_rom.toml about 2.5 minutes. The ramp bench is
+the longest, at 14 to 19 minutes a run with eight runs at once, and its two mismatch
+samples start only after every run of the locked rows, so they end the rows. The design
+notes give the cost of each change.
+
+Over 30 fixed-seed mismatch samples (`make sndr-yield` on the tree of commit 945893d,
+model), every sample met the specification's 23 dB: 24.698 to 25.813 dB at tt (median
+25.410 dB) and 24.644 to 25.648 dB at fs_hot (median 25.215 dB). At sf_cold, the corner with the lowest SNDR in the CI run, the same 30 samples gave 24.248 to 25.677 dB (median 24.998 dB, `signoff sim` of the sndr bench on commit fe89e42, model). sweeps/sndr_yield.md
+holds the table.
 
 The drawn cells have zero DRC errors in KLayout's deck and Magic's full rules and match
 their schematics in LVS: sutel_rom 341 devices in 42.5 x 155.2 um, sutel_latch 14 devices
 in 10.3 x 7.9 um.
 
-The planted gating and interlock faults were caught at every corner, the gain-five fault
-by the sndr row through the model, and the bit-line contact fault by LVS. The crossings of the specification's ranges and the full sweep of
-the 68 late changes are run outside CI; their results are in doc/design_notes.md.
+The planted interlock fault was caught at every corner, the gain-five fault by the sndr row
+through the model, the gating fault by the drawn ROM's own bench, and the bit-line contact
+fault by LVS. The crossings of the specification's ranges (crossings/RESULTS.md, every row
+met), the reference impedance and the full sweep of the 68 late changes are run outside CI;
+their results are in doc/design_notes.md.
 
-A short transistor run at 450 kHz (`make sine-check` on the tree of commit d4f6a1b,
+A short transistor run at 450 kHz (`make sine-check` on the tree of commit 945893d,
 outside CI, 64 conversions of a 453.1 kHz full-scale sine, schematic with the ROM and
-latches extracted, no mismatch) gave 25.49 dB at tt and
-25.84 dB at ss_hot, against 26.10 and 26.11 dB from the model at the same sample instants,
-with no code more than 1 apart.
+latches extracted, no mismatch) gave 26.09 dB at tt and 25.87 dB at ss_hot, against 26.14
+and 25.78 dB from the model at the same sample instants, with no code more than 1 apart.
 
 ## The bubble-tolerant encoder
 
@@ -114,13 +124,14 @@ comparator decisions (sutel/model.py; the sine rows are from the CI run above):
 | | NAND and binary ROM | 40 of 56 | 8 LSB | |
 | one comparator held at its mid level, each of 15 | SUTEL | 0 of 15 | 0 | |
 | | NAND and binary ROM | 15 of 15 | 7 LSB | |
-| model's 450.9 kHz sine, fs_hot sample 1 (4096 conversions) | SUTEL | 0 | 1 LSB | 23.58 dB |
-| | NAND and binary ROM | 0 | 0 | 23.59 dB |
+| model's 450.9 kHz sine, sf_cold sample 1 (4096 conversions) | SUTEL | 0 | 1 LSB | 24.42 dB |
+| | NAND and binary ROM | 0 | 0 | 24.41 dB |
 
 On the sine the NAND encoder is as good as SUTEL. The comparators' offsets are far smaller
-than the 25 mV between taps, so the model's conversions make no bubble, and a decision that
-finishes inside EVAL has resolved before the NAND encoder's ROM is read, where SUTEL keeps
-the earlier reading, 1 LSB from the final count of ones. SUTEL's gating pays off for the
+than the 25 mV between taps, so the model's conversions make no bubble. In that sample six
+decisions came too late to cut the line below (their TB fell after its select node), and
+SUTEL kept the earlier reading, 1 LSB from the final count of ones that the NAND encoder
+reads. SUTEL's gating pays off for the
 bubble patterns and a comparator held at its mid level.
 
 ## Layout

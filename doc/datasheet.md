@@ -68,7 +68,7 @@ references, and for CLK.
 
 ## Characteristics
 
-Every figure below comes from the CI run of commit d4f6a1b at the five locked corners: tt;
+Every figure below comes from the CI run of commit a93918d at the five locked corners: tt;
 ss at 1.7 V and 105 C; ff at 1.9 V and -40 C; sf at 1.7 V and -40 C; fs at 1.9 V and
 105 C. Min and max are over those corners, and typical is tt. "Transistors" means the
 comparators, ladder and front end from their schematics with estimated wire loads and the
@@ -82,23 +82,24 @@ block runs of the same corner.
 | LSB at the input | | 6.25 | | mV | |
 | Codes on a -5 % to +105 % ramp | 16 | 16 | 16 | codes | ramp, transistors |
 | Code reversals on that ramp | 0 | 0 | 0 | steps | ramp, transistors |
-| Transition level k against k LSB, read on 1/8 LSB steps | +0.0125 | +0.0125 | +0.1375 (ss_hot) | LSB | ramp, transistors |
-| DNL, read on 1/8 LSB steps | -0.125 (ss_hot) | 0 | +0.125 (ss_hot) | LSB | ramp, transistors |
+| Transition level k against k LSB, read on 1/8 LSB steps | +0.0125 | +0.0125 | +0.1375 (ss_hot, sf_cold, fs_hot) | LSB | ramp, transistors |
+| DNL, read on 1/8 LSB steps | -0.125 (sf_cold) | 0 | +0.125 (sf_cold) | LSB | ramp, transistors |
 | Comparator offset sigma at the ladder node, 30 samples | 2.12 (ff_cold) | 2.25 | 2.52 (ss_hot) | mV | offset, transistors |
-| Comparator input noise, estimate from .noise | 0.57 (fs_hot) | 0.67 | 1.11 (sf_cold) | mV rms | agreement block runs, transistors |
-| SNDR, 450.9 kHz full-scale sine, 3 samples | 23.58 (fs_hot) | 23.81 to 25.73 | 25.74 (ss_hot) | dB | sndr, model |
-| Model against transistors, 15 transitions | 0 | 0 | 0.125 (ss_hot) | LSB | agreement, model and transistors |
-| Amplifier gain | 3.999 (sf_cold) | 3.999 | 4.001 (fs_hot) | V/V | agreement block runs, transistors |
-| Amplifier closed-loop bandwidth | 2.71 (ss_hot) | 3.55 | 4.89 (ff_cold) | MHz | agreement block runs, transistors |
-| Amplifier slew at OUT, rising | 1.19 (sf_cold) | 1.83 | 2.86 (fs_hot) | V/us | agreement block runs, transistors |
-| Amplifier slew at OUT, falling | 3.12 (ss_hot) | 3.60 | 4.05 (ff_cold) | V/us | agreement block runs, transistors |
-| Loop phase margin, CLK high and low | 68.4 (ff_cold) | 71.5 | 74.4 (ss_hot) | deg | stb, schematic |
+| Amplifier output offset sigma at mid-scale, 30 samples | 3.29 (fs_hot) | 3.48 | 3.65 (sf_cold) | mV | frontend_offset, schematic |
+| Comparator input noise, estimate from .noise | 0.57 (fs_hot) | 0.67 | 1.11 (sf_cold) | mV rms | ramp block runs, transistors |
+| SNDR, 450.9 kHz full-scale sine, 3 samples | 24.42 (sf_cold) | 24.79 to 25.44 | 25.65 (ff_cold) | dB | sndr, model |
+| Model against transistors, 15 transitions | 0 | 0 | 0.125 (ss_hot) | LSB | ramp, model and transistors |
+| Amplifier gain | 4.000 (sf_cold) | 4.000 | 4.009 (fs_hot) | V/V | ramp block runs, transistors |
+| Amplifier closed-loop bandwidth | 1.31 (ss_hot) | 1.82 | 2.65 (ff_cold) | MHz | ramp block runs, transistors |
+| Amplifier slew at OUT, rising | 0.98 (sf_cold) | 1.46 | 2.19 (fs_hot) | V/us | ramp block runs, transistors |
+| Amplifier slew at OUT, falling | 1.67 (ss_hot) | 2.09 | 2.71 (ff_cold) | V/us | ramp block runs, transistors |
+| Loop phase margin, CLK high and low | 64.4 (ff_cold) | 71.2 | 76.9 (ss_hot) | deg | stb, schematic |
 | Bias current after a 10 us supply ramp | 0.67 (sf_cold) | 0.94 | 1.35 (fs_hot) | uA | startup, schematic |
-| Differential kick near threshold | 0.035 (ss_hot) | 0.045 | 0.076 (ff_cold) | LSB | ramp, transistors |
-| Comparator decision at 1 mV, after CLK | 0.56 (ff_cold) | 0.77 | 1.01 (ss_hot) | ns | agreement block runs, transistors |
-| EVAL start after CLK | 0.86 (ff_cold) | 1.09 | 1.42 (ss_hot) | ns | agreement block runs, transistors |
-| Sampling skew, comparator 15 against 1 | -63 (ff_cold) | -62 | -31 (sf_cold) | ps | agreement block runs, transistors |
-| Supply power at mid-scale, ladder included | | 78.9 | | uW | power, transistors, tt only |
+| Differential kick near threshold | 0.037 (ss_hot) | 0.045 | 0.076 (ff_cold) | LSB | ramp, transistors |
+| Comparator decision at 1 mV (T rising), after CLK | 0.87 (ff_cold) | 1.14 | 1.48 (ss_hot) | ns | ramp block runs, transistors |
+| EVAL start after CLK | 0.86 (ff_cold) | 1.09 | 1.42 (ss_hot) | ns | ramp block runs, transistors |
+| Sampling skew, comparator 15 against 1 | -63 (ff_cold) | -62 | -31 (sf_cold) | ps | ramp block runs, transistors |
+| Supply power at mid-scale, ladder included | | 75.6 | | uW | power, transistors, tt only |
 
 The amplifier's slew is the steepest change over 100 ns after a full-scale step. A
 450 kHz full-scale input needs 0.57 V/us at OUT.
@@ -107,7 +108,7 @@ The amplifier's slew is the steepest change over 100 ns after a full-scale step.
 
 D0 to D3 change once a conversion, when the latches open after the ROM has evaluated.
 The table gives the earliest and latest change of any D bit after the CLK rise, over the
-141 conversions of the ramp at each corner.
+142 conversions of the ramp at each corner.
 
 | Corner | D holds the old code until | D settles by |
 |---|---|---|
@@ -117,7 +118,7 @@ The table gives the earliest and latest change of any D bit after the CLK rise, 
 | sf_cold | 12.2 ns | 12.7 ns |
 | fs_hot | 10.2 ns | 10.5 ns |
 
-These come from the ramp bench's records in the CI run of commit d4f6a1b (schematic,
+These come from the ramp bench's records in the CI run of commit a93918d (schematic,
 with the ROM and latches extracted), read by doc/plots.py.
 
 Read D at least 30 ns after the CLK rise and before the next rise plus 5 ns. The ramp and
@@ -159,7 +160,7 @@ detector (line L for t(L) . /t(L+1)) feeding a binary ROM whose bit lines read t
 the selected words, so that lines 10 and 13 together read as 8. A comparator left at its
 mid level is read as one by its own gate and as zero by the gate below. The pattern rows
 come from the encoders' logic alone (sutel/model.py), and the sine rows from the model's
-comparators in the sndr bench of the CI run of commit d4f6a1b, at fs_hot, mismatch sample 1 (the lowest SNDR of the fifteen sndr runs),
+comparators in the sndr bench of the CI run of commit a93918d, at sf_cold, mismatch sample 1 (the lowest SNDR of the fifteen sndr runs),
 with bubbles from offset, noise, skew and late decisions.
 
 | Codes | Encoder | Conversions with other than one line | Largest code error | SNDR |
@@ -168,34 +169,34 @@ with bubbles from offset, noise, skew and late decisions.
 | | NAND and binary ROM | 40 of 56 | 8 LSB | |
 | one comparator held at its mid level, each of 15 | SUTEL | 0 of 15 | 0 | |
 | | NAND and binary ROM | 15 of 15 | 7 LSB | |
-| model's 450.9 kHz sine, 4096 conversions, fs_hot sample 1 | SUTEL | 0 of 4096 | 1 LSB | 23.58 dB |
-| | NAND and binary ROM | 0 of 4096 | 0 | 23.59 dB |
-| the same, every corner and sample (15 runs) | SUTEL | 0 | 1 LSB | 23.58 to 25.74 dB |
-| | NAND and binary ROM | 0 | 0 | 23.59 to 25.74 dB |
+| model's 450.9 kHz sine, 4096 conversions, sf_cold sample 1 | SUTEL | 0 of 4096 | 1 LSB | 24.42 dB |
+| | NAND and binary ROM | 0 of 4096 | 0 | 24.41 dB |
+| the same, every corner and sample (15 runs) | SUTEL | 0 | 1 LSB | 24.42 to 25.65 dB |
+| | NAND and binary ROM | 0 | 0 | 24.41 to 25.65 dB |
 
 Every bubble pattern gives the NAND encoder two lines and an error of up to 8 LSB, and a
 held comparator an error of up to 7 LSB, where SUTEL stays within 1 LSB. On the sine the
 NAND encoder is as good as SUTEL: the comparators' offsets are far smaller than the 25 mV
-between taps, so the model's conversions make no bubble, and a decision that finishes
-inside EVAL has resolved by the time the NAND encoder's ROM is read. SUTEL then reads the
-earlier pattern, which can be 1 LSB from the final count of ones, and the NAND encoder
-reads the final one. Late decisions are rare: at most 5 in 4096 conversions at four
-corners, and 36 to 50 at sf_cold, where regeneration is slowest.
+between taps, so the model's conversions make no bubble. A decision whose TB falls after
+the select node of the line below has fallen is late, and SUTEL then reads the earlier
+pattern, 1 LSB from the final count of ones that the NAND encoder reads. Late decisions
+are rare: none in 4096 conversions at four corners, and 6 to 10 at sf_cold, where
+regeneration is slowest.
 
 ## Power
 
-Supply power is 78.9 uW at tt at mid-scale, ladder included, against the specification's
+Supply power is 75.6 uW at tt at mid-scale, ladder included, against the specification's
 200 uW (stretch 100 uW). It is the time average over ten whole clock periods of the power
-that the VDD, VREF, VREFH and CLK sources deliver (power bench, CI run of commit
-d4f6a1b, schematic with the ROM and latches extracted).
+that the VDD, VREF, VREFH and CLK sources deliver (power bench, the CI run of commit a93918d, schematic with
+the ROM and latches extracted).
 
 | Part | Power at tt | How it is found |
 |---|---|---|
 | Bias and OTA | 57.9 uW | VDD current of the difference amplifier alone, 32.17 uA (startup bench, after the 10 us ramp) |
-| Comparators, ROM, clock phases and latches | 14.0 uW | VDD power of the channel less that of the amplifier |
+| Comparators, ROM, clock phases and latches | 10.6 uW | VDD power of the channel less that of the amplifier |
 | Ladder and gain network, from VREF and VREFH | 6.95 uW | power bench |
-| CLK input | 0.06 uW | power bench |
-| Total | 78.9 uW | power bench |
+| CLK input | 0.05 uW | power bench |
+| Total | 75.6 uW | power bench |
 
 The amplifier's supply current follows its bias, from 22.9 uA at sf_cold to 46.0 uA at
 fs_hot (startup bench).
@@ -204,7 +205,7 @@ fs_hot (startup bench).
 
 The comparator offset at the ladder node, untrimmed, has a sigma of 2.25 mV at tt and
 2.52 mV at ss_hot, the worst corner, over 30 fixed-seed mismatch samples (offset bench in
-the CI run of commit d4f6a1b, schematic). The specification allows 5 mV, and 3 mV is its stretch goal.
+the CI run of commit a93918d, schematic). The specification allows 5 mV, and 3 mV is its stretch goal.
 
 SNDR comes from the model, with each mismatch sample's thresholds bisected in the
 quantizer on transistors, the front end's gain, offset, bandwidth, phase delay and slew
@@ -213,43 +214,46 @@ from a one-comparator run, all at the same corner and sample. The noise is an es
 from .noise at a static operating point, because ngspice has no periodic noise analysis.
 The model converts 4096 samples of a 450.9 kHz full-scale sine (1847 cycles). The
 specification asks for 23 dB at the worst corner, against 25.8 dB ideal. The table gives
-the sndr bench's figures in the CI run of commit d4f6a1b (model).
+the sndr bench's figures in the CI run of commit a93918d (model).
 
 | Corner | Sample 1 | Sample 2 | Sample 3 |
 |---|---|---|---|
-| tt | 23.81 dB | 25.73 dB | 25.52 dB |
-| ss_hot | 23.83 dB | 25.74 dB | 25.58 dB |
-| ff_cold | 23.76 dB | 25.62 dB | 25.44 dB |
-| sf_cold | 23.85 dB | 25.63 dB | 25.62 dB |
-| fs_hot | 23.58 dB | 25.55 dB | 25.40 dB |
+| tt | 24.79 dB | 25.42 dB | 25.44 dB |
+| ss_hot | 24.49 dB | 24.62 dB | 24.85 dB |
+| ff_cold | 24.97 dB | 25.65 dB | 25.48 dB |
+| sf_cold | 24.42 dB | 24.90 dB | 25.28 dB |
+| fs_hot | 24.66 dB | 25.48 dB | 25.26 dB |
 
-Sample 1 is the lowest at every corner because its front end puts OUT about 10.5 mV
-(0.4 LSB) under nominal at zero input, so the full-scale sine clips at code 0. Offsets
-are untrimmed, so a full-scale input can clip at one end of the scale by that much.
+Over 30 fixed-seed mismatch samples a corner (`make sndr-yield` on the tree of commit
+945893d, model, sweeps/sndr_yield.md), every sample met 23 dB: 24.698 to 25.813 dB at tt
+(median 25.410 dB) and 24.644 to 25.648 dB at fs_hot (median 25.215 dB). At sf_cold, the corner with the lowest SNDR in the CI run, the same 30 samples gave 24.248 to 25.677 dB (median 24.998 dB, `signoff sim` of the sndr bench on commit fe89e42, model). The lowest samples
+are those whose front end puts OUT several mV from nominal at zero input, so that the
+full-scale sine clips at one end of the scale. The front end's output offset has a sigma of
+3.3 to 3.7 mV over 30 samples at every corner (frontend_offset_sigma, schematic).
 
-The model and the transistors agree on all fifteen transition levels of the ramp. The
-agreement bench builds the model at each corner and compares its ramp with its own
-transistor ramp of the whole channel (schematic, with the ROM and latches extracted),
-read on the same 1/8 LSB steps. In the CI run of commit d4f6a1b the largest
-difference is 0 at tt, ff_cold, sf_cold and fs_hot and 0.125 LSB (one step, levels 3
-to 11) at ss_hot, against the specification's 0.3 LSB.
+The model and the transistors agree on all fifteen transition levels of the ramp. The ramp
+bench builds the model at each corner and compares its ramp with the bench's own
+transistor ramp of the whole channel (schematic, with the ROM and latches extracted), read
+on the same 1/8 LSB steps. In the CI run of commit a93918d the largest difference is 0 at tt and ff_cold and
+0.125 LSB (one step) at ss_hot, sf_cold and fs_hot, and 0 and 0.125 LSB on two mismatch
+samples at tt, against the specification's 0.3 LSB.
 
-A transistor check at 450 kHz (`make sine-check` on the tree of commit d4f6a1b, outside
+A transistor check at 450 kHz (`make sine-check` on the tree of commit 945893d, outside
 CI) ran 64 conversions of a 453.1 kHz full-scale sine through the whole channel
 (schematic, with the ROM and latches extracted, no mismatch) at tt and ss_hot and compared them
 with the model at the same sample instants:
 
 | Corner | SNDR, transistors | SNDR, model | Largest code difference |
 |---|---|---|---|
-| tt | 25.49 dB | 26.10 dB | 1 (5 of 64 codes) |
-| ss_hot | 25.84 dB | 26.11 dB | 1 (3 of 64 codes) |
+| tt | 26.09 dB | 26.14 dB | 1 (3 of 64 codes) |
+| ss_hot | 25.87 dB | 25.78 dB | 1 (6 of 64 codes) |
 
 ## Curves
 
 doc/plots.py (`make datasheet`) draws these from the run folders of the CI run of commit
-d4f6a1b and of `make sine-check`. The ramp is at tt, the loop gain and start-up at every
+a93918d and of `make sine-check`. The ramp is at tt, the loop gain and start-up at every
 corner, the offsets are the 30 samples of each corner, and the model's spectrum and the
-encoders' errors on the sine are those of the lowest SNDR, fs_hot sample 1. The layout
+encoders' errors on the sine are those of the lowest SNDR, sf_cold sample 1. The layout
 picture comes from `make layout-picture`.
 
 ![Ramp transfer curve, DNL and INL](ramp.png)

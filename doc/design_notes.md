@@ -375,7 +375,7 @@ the median output at zero input. `make sndr-yield` on the tree of commit 945893d
 holds the comparator's rail loads, the model's late-decision deadline and the threshold
 deck's mismatch order, ran 30 fixed-seed samples at tt and fs_hot (model, generated table
 in sweeps/sndr_yield.md). Every sample met 23 dB: at tt 24.698 to 25.813 dB with a median of
-25.410 dB, and at fs_hot 24.644 (sample 6) to 25.648 dB with a median of 25.215 dB. The
+25.410 dB, and at fs_hot 24.644 (sample 6) to 25.648 dB with a median of 25.215 dB. At sf_cold, the corner with the lowest SNDR in the CI run, the same 30 samples gave 24.248 to 25.677 dB (median 24.998 dB, `signoff sim` of the sndr bench on commit fe89e42, model). The
 same bench before the change gave 22.998 dB at worst at fs_hot, with a median of 24.93 dB. With the gain-five patch applied, the sndr bench at tt with no mismatch gave
 15.657 dB and a gain of 5.0002, so that planted fault is still caught.
 

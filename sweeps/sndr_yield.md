@@ -5,11 +5,13 @@ The sndr bench ran 30 fixed-seed mismatch samples at each corner below (`signoff
 
 Netlists at tt as signoff reports them: Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator. The cells sutel_rom and sutel_latch ran from their extracted layout.
 Netlists at fs_hot as signoff reports them: Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator. The cells sutel_rom and sutel_latch ran from their extracted layout.
+Netlists at sf_cold as signoff reports them: Schematic of sutel_bias, sutel_ota, sutel_ladder, sutel_comparator. The cells sutel_rom and sutel_latch ran from their extracted layout.
 
 | Corner | Samples | At least 23 dB | Median (dB) | Worst (dB) | Worst sample |
 |---|---|---|---|---|---|
 | tt | 30 | 30 | 25.410 | 24.698 | 15 |
 | fs_hot | 30 | 30 | 25.215 | 24.644 | 6 |
+| sf_cold | 30 | 30 | 24.998 | 24.248 | 15 |
 
 The front end's output at zero input (output_at_zero_mv) of the lowest samples, against the median of all samples at the same corner:
 
@@ -21,3 +23,6 @@ The front end's output at zero input (output_at_zero_mv) of the lowest samples, 
 | fs_hot | 6 | 24.644 | 895.888 | -1.082 |
 | fs_hot | 1 | 24.663 | 891.125 | -5.846 |
 | fs_hot | 10 | 24.786 | 892.085 | -4.885 |
+| sf_cold | 15 | 24.248 | 903.418 | +3.921 |
+| sf_cold | 1 | 24.422 | 893.396 | -6.101 |
+| sf_cold | 26 | 24.428 | 908.319 | +8.822 |
