@@ -69,8 +69,19 @@ bubble bench at tt (204 s of CPU), the meta bench at tt and the offset bench at 
 samples), and the same time for the offset bench. The meta and late benches keep Sparse
 (see Benches below). The ramp bench is the longest bench, at about 600 s of CPU a run,
 and is listed first so that its seven runs (five corners and two mismatch samples) start
-first. A whole `bash .ci/run` has not been run on this tree, so the effect on the
-76-minute total is not measured.
+first.
+
+The whole `bash .ci/run` on a clean clone of commit a93918d, with an empty HOME, took
+2539 s (42 min 19 s) on 8 cores and ended in SIGNOFF PASS for both configurations, against
+76 min 29 s before. The rows of signoff/sutel.toml took 2096 s, its two faults 255 s, and
+signoff/sutel_rom.toml about 150 s with its two faults. With eight runs at once the five
+nominal ramp runs took 14 to 19 minutes each (15:29:56 to 15:48:47), against about 10
+minutes for one ramp alone. signoff orders the runs by the rows that need them, so the two
+mismatch ramps of model_agreement_mismatch, a project row after the locked rows, started
+only at 15:50, after every offset and sndr sample, and ended the rows about 15 minutes later
+on two busy cores. This is the first recorded attempt at the 30-minute aim. What still
+costs it, in order: the seven ramp runs (about 600 s of CPU each), the queue position of
+the two mismatch ramps, and the two configurations running one after the other.
 
 ## Comparator and clock phases
 
