@@ -68,7 +68,8 @@ The project adds rows of its own, all met at every corner in the same run:
 
 Both configurations end in SIGNOFF PASS in that run: signoff/sutel.toml (32 of 32 rows,
 2 of 2 planted faults) and signoff/sutel_rom.toml (DRC, LVS, extraction, its 4 rows and
-its 2 planted faults). signoff/pending is empty.
+its 2 planted faults). signoff/pending holds one project row, ci_wall_time, for the
+CI wall time below, which no signoff check reads.
 
 The run took 42 min 19 s, past the 30-minute aim. The rows of signoff/sutel.toml took
 2096 s, its faults 255 s and signoff/sutel_rom.toml about 2.5 minutes. The ramp bench is
