@@ -7,7 +7,8 @@
 * gm/ID 18, L 4 um for low output conductance, sizing tables
 XN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * eight units of N1 give the ln(8) term
-XN2 VBP VBN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mult scales the kit's single mismatch draw to the eight units' area, as m does not
+XN2 VBP VBN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/ID 11, the unit PMOS source that the OTA repeats
 XP1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode, same unit as P1
@@ -25,5 +26,5 @@ XP3C START VSS START2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 p
 * small kick device, off in normal operation
 XN3 VBP START VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * two units of N1, ten times the pull-up current
-XN4 START VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN4 START VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends sutel_bias

@@ -4,7 +4,9 @@
 
 * tail source
 * four units of the bias PMOS, 3.8 uA at tt
-XP5 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The kit's mismatch draw is made once for an instance and scaled by its mult, not by m,
+* so every multiplied device here carries mult equal to m: one draw of a four-unit device.
+XP5 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * Bulk is tied to TAIL. With the bulk at VDD the kit PMOS threshold, near 1 V already,
@@ -31,7 +33,7 @@ XN4 X Y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN6 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 * 28 bias units give 26 uA at tt and 18.8 uA at sf_cold, the weakest corner, for the
 * 8.5 uA slew current of the load plus the 5.3 uA drawn by R2 at full scale
-XP7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller compensation
 * 0.40 pF sets a loop crossover of 1.6 to 2.5 MHz over the corners. The wider pair's gm
