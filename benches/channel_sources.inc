@@ -11,9 +11,12 @@ RREFH vrefh_source vrefh 50
 VCLK clk_source 0 pulse(0 {vdd} 0.2u 1n 1n 499n 1u)
 RCLK clk_source clk 50
 
-* shunt at 25 mV common mode; ISHUNT drives it from the deck
+* shunt in two halves, centred on 25 mV
+* ISHUNT, from the deck, runs from INN to INP, so the mean of INP and INN stays at 25 mV
+* at every code.
 VCM cm 0 25m
-RCM cm inn 1
-RSH inp inn 10
+RCM cm mid 1
+RSHP inp mid 5
+RSHN mid inn 5
 
 XCH vdd 0 inp inn vref vrefh clk d0 d1 d2 d3 sutel_channel

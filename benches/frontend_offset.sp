@@ -10,11 +10,12 @@ RREF vref_source vref 50
 VREFHS vrefh_source 0 1.3
 RREFH vrefh_source vrefh 50
 
-* shunt at mid-scale, 50 mV across 10 Ohm at 25 mV common mode
+* shunt at mid-scale, 50 mV across 10 Ohm centred on 25 mV
 VCM cm 0 25m
-RCM cm inn 1
-RSH inp inn 10
-ISHUNT 0 inp 5m
+RCM cm mid 1
+RSHP inp mid 5
+RSHN mid inn 5
+ISHUNT inn inp 5m
 
 XFE vdd 0 inp inn vref out sutel_frontend
 

@@ -3,7 +3,7 @@
 .include channel_sources.inc
 
 * mid-scale, 50 mV across the shunt
-ISHUNT 0 inp 5m
+ISHUNT inn inp 5m
 
 .option reltol=1e-3 trtol=1 klu
 .save v(vdd) v(vref_source) v(vrefh_source) v(clk_source) i(vdd) i(vrefs) i(vrefhs) i(vclk) v(d0) v(d1) v(d2) v(d3)

@@ -27,7 +27,7 @@ def sine_deck(frequency):
     stop = FIRST_EDGE + (SETTLE + SAMPLES) * PERIOD + 50e-9
     return f"""
 .include {os.path.join(BENCHES, "channel_sources.inc")}
-ISHUNT 0 inp sin({offset:.9g} {offset:.9g} {frequency:.9g} 0 0 {phase_deg:.9g})
+ISHUNT inn inp sin({offset:.9g} {offset:.9g} {frequency:.9g} 0 0 {phase_deg:.9g})
 .option reltol=1e-3 trtol=1 klu
 .save v(clk) v(d0) v(d1) v(d2) v(d3)
 .tran 1n {stop:.9g} 0 20n
