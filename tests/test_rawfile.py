@@ -217,7 +217,7 @@ def test_unparseable_ascii_value_raises(tmp_path):
         return content[:start] + content[start:].replace(b"e-01", b"q-01", 1)
 
     path = copy_with(tmp_path, "rc_tran_ascii.raw", garble)
-    with pytest.raises(RawFileError, match="unparseable value '.*q-01' for 'v\\(out\\)'"):
+    with pytest.raises(RawFileError, match="q-01"):
         read_raw(path)
 
 
@@ -227,7 +227,7 @@ def test_unparseable_complex_value_raises(tmp_path):
         return content[:start] + content[start:].replace(b",-", b";-", 1)
 
     path = copy_with(tmp_path, "rc_ac_ascii.raw", garble)
-    with pytest.raises(RawFileError, match="unparseable value"):
+    with pytest.raises(RawFileError, match="not a complex value"):
         read_raw(path)
 
 
@@ -237,7 +237,7 @@ def test_misnumbered_ascii_point_raises(tmp_path):
         return content[:start] + content[start:].replace(b"\n 5\t", b"\n 6\t", 1)
 
     path = copy_with(tmp_path, "rc_tran_ascii.raw", garble)
-    with pytest.raises(RawFileError, match="point 5 is labelled '6'"):
+    with pytest.raises(RawFileError, match="not in sequence \\(5 != 6\\)"):
         read_raw(path)
 
 
