@@ -31,10 +31,11 @@ XR2N3 N2 N3 VSS sutel_frontend_unit
 XR2N4 N3 OUT VSS sutel_frontend_unit
 
 * lead capacitors across R2
-* 0.35 pF across R2 matches R1 against the input pair's gate capacitance (R1 C_in = R2 C_f),
-* so the feedback ratio stays flat past the crossover. The same capacitor sets a signal pole
-* with R2, so a larger one buys margin at the cost of bandwidth (1.8 MHz at tt, 1.3 MHz at
-* ss_hot). The PLUS side has its copy to keep the common-mode rejection at high frequency.
+* 0.35 pF puts R2 C_f at 70 ns against about 48 ns for R1 and the input pair's 0.96 pF, so
+* the feedback factor rises from 1/5 toward 0.27 above a few MHz. That lead buys phase
+* margin, and the same capacitor sets a signal pole with R2, so a larger one buys margin
+* at the cost of bandwidth (1.8 MHz at tt, 1.3 MHz at ss_hot). The PLUS side has its copy
+* to keep the common-mode rejection at high frequency.
 XCFP PLUS VREF sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 XCFN MINUS OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 

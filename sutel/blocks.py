@@ -18,11 +18,10 @@ def measure_channel(corner):
     # front end and ladder first, since the threshold deck is driven through them
     progress(f"{corner.name} sample {corner.seed}: front end and ladder")
     front_end = measure_frontend(corner)
-    mid_scale = front_end["output_at_zero_v"] + front_end["gain"] * 0.05
 
-    progress(f"{corner.name} sample {corner.seed}: fifteen thresholds at IN = {mid_scale:.4f} V")
-    thresholds = measure_thresholds(corner, mid_scale, front_end["zout_ohm"],
-                                    front_end["taps_v"], front_end["tap_ohm"])
+    progress(f"{corner.name} sample {corner.seed}: fifteen thresholds, each with IN at its own tap")
+    thresholds = measure_thresholds(corner, front_end["zout_ohm"], front_end["taps_v"],
+                                    front_end["tap_ohm"])
 
     progress(f"{corner.name} sample {corner.seed}: comparator timing and noise")
     timing = measure_timing(corner)
@@ -37,7 +36,11 @@ def print_parameters(channel, results):
     front_end = channel.front_end
     print(f"gain = {front_end.gain:.5f}")
     print(f"output_at_zero_mv = {front_end.output_at_zero * 1e3:.3f}")
-    print(f"bandwidth_mhz = {front_end.bandwidth / 1e6:.4f}")
+    print(f"bandwidth_mhz = {results['front_end']['bandwidth_hz'] / 1e6:.4f}")
+    print(f"amplitude_450khz_db = {results['front_end']['amplitude_db']:.4f}")
+    print(f"delay_450khz_ns = {results['front_end']['delay_s'] * 1e9:.2f}")
+    print(f"natural_mhz = {front_end.natural / 1e6:.4f}")
+    print(f"quality = {front_end.quality:.4f}")
     print(f"slew_rise_v_per_us = {front_end.slew_rise / 1e6:.4f}")
     print(f"slew_fall_v_per_us = {front_end.slew_fall / 1e6:.4f}")
     print(f"zout_ohm = {results['front_end']['zout_ohm']:.3f}")

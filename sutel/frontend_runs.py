@@ -28,7 +28,7 @@ DC_POINTS = 5
 # AC sweeps
 RESPONSE_START_HZ = 1e4
 RESPONSE_STOP_HZ = 1e8
-SIGNAL_HZ = 450e3           # phase delay read here, at the SNDR input
+SIGNAL_HZ = 450e3           # amplitude and phase delay read here, at the SNDR input
 ZOUT_HZ = 1e6
 ZOUT_DC_HZ = 100.0
 
@@ -45,8 +45,8 @@ TRAN_STEP_S = 10e-9
 # wire, reads 3.4 V/us at tt against a sustained 1.4 V/us into the isolation capacitors.
 SLEW_WINDOW_S = 100e-9
 
-SCALARS = ("gain", "output_at_zero_v", "linearity_v", "vref_v", "bandwidth_hz", "delay_s",
-           "lag_s", "slew_rise_v_per_s", "slew_fall_v_per_s", "zout_ohm", "zout_dc_ohm")
+SCALARS = ("gain", "output_at_zero_v", "linearity_v", "vref_v", "bandwidth_hz", "amplitude_db",
+           "delay_s", "lag_s", "slew_rise_v_per_s", "slew_fall_v_per_s", "zout_ohm", "zout_dc_ohm")
 
 # ngspice notes that mean a wrong operating point or a broken transient
 LOG_FAILURES = ("transient op started", "gmin stepping failed", "source stepping failed",
@@ -96,12 +96,13 @@ RREFH VREFH_SOURCE VREFH {REFERENCE_OHM:g}
 VCLK CLK_SOURCE 0 0
 RCLK CLK_SOURCE CLK 50
 
-* shunt at 25 mV common mode
+* shunt in two halves, centred on 25 mV as in the channel
 * The DC value is mid-scale, which is also the operating point of the transient.
 VCM CM 0 25m
-RCM CM INN 1
-RSH INP INN {SHUNT_OHM:g}
-ISHUNT 0 INP dc {shunt_current(MID_SCALE_V):.8g} ac 0 pwl({pwl})
+RCM CM MID 1
+RSHP INP MID {SHUNT_OHM / 2:g}
+RSHN MID INN {SHUNT_OHM / 2:g}
+ISHUNT INN INP dc {shunt_current(MID_SCALE_V):.8g} ac 0 pwl({pwl})
 
 * difference amplifier
 XFE VDD VSS INP INN VREF OUT sutel_frontend
@@ -262,17 +263,32 @@ def minus_3db_frequency(frequency, response):
     return float(math.exp(log_f[0] + fraction * (log_f[1] - log_f[0])))
 
 
-def phase_delay(frequency, response, target):
-    """Delay of the response's phase at target, read on a log frequency axis."""
+def _sweep(frequency, response, target):
     frequency = finite(frequency, "frequency")
-    response = np.asarray(response)
+    response = finite(response, "response")
     if frequency.shape != response.shape:
         raise FigureError("frequency and response differ in length")
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise FigureError("frequencies must be positive and rising")
     if not frequency[0] < target < frequency[-1]:
         raise FigureError(f"{target:g} Hz lies outside the sweep")
-    phase = np.unwrap(np.angle(finite(response, "response")))
+    return frequency, response
+
+
+def amplitude_db(frequency, response, target):
+    """Magnitude at target against the lowest frequency's, in dB, read on log axes."""
+    frequency, response = _sweep(frequency, response, target)
+    magnitude = np.abs(response)
+    if not np.all(magnitude > 0):
+        raise FigureError("the response has a zero magnitude")
+    at = np.interp(math.log(target), np.log(frequency), np.log(magnitude))
+    return float(20 * (at - math.log(magnitude[0])) / math.log(10))
+
+
+def phase_delay(frequency, response, target):
+    """Delay of the response's phase at target, read on a log frequency axis."""
+    frequency, response = _sweep(frequency, response, target)
+    phase = np.unwrap(np.angle(response))
     at = np.interp(math.log(target), np.log(frequency), phase)
     delay = -at / (2 * math.pi * target)
     if not delay > 0:
@@ -333,6 +349,7 @@ def response_figures(response, impedance):
     frequency = finite(np.real(response.scale), "frequency")
     gain = vector(response, "out") / (vector(response, "inp") - vector(response, "inn"))
     figures = {"bandwidth_hz": minus_3db_frequency(frequency, gain),
+               "amplitude_db": amplitude_db(frequency, gain, SIGNAL_HZ),
                "delay_s": phase_delay(frequency, gain, SIGNAL_HZ)}
 
     # take the quantizer's own current out of the test current

@@ -1,10 +1,12 @@
 """SUTEL channel model."""
 
+import cmath
 import math
 import re
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.linalg import expm
 from scipy.signal import lfilter, lfilter_zi
 
 from .measure import sndr_db, transition_levels
@@ -18,7 +20,7 @@ PERIOD = 1e-6
 FIRST_EDGE = 0.2e-6          # CLK starts rising
 CLOCK_MIDPOINT = 0.5e-9      # 1 ns edge, so CLK crosses mid-rail here after the start
 STEP = 5e-9                  # amplifier integration step
-LAG_FREQUENCY = 450e3        # the front end's phase delay is measured here
+RESPONSE_FREQUENCY = 450e3   # the front end's amplitude and phase are measured here
 
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1847           # prime, so 450.9 kHz visits every code phase
@@ -65,39 +67,46 @@ def _numbers(results, key, block, count=COMPARATORS, least=None):
 
 @dataclass(frozen=True)
 class FrontEnd:
-    """Difference amplifier: V(OUT) = V0 + G Vin, through one pole and a slew limit.
+    """Difference amplifier: V(OUT) = V0 + G Vin through a two-pole loop and a slew limit.
 
-    The loop's lag is its phase delay at 450 kHz. The pole gives part of it, and a pure
-    delay stands for the rest, so that a 450 kHz input arrives with the measured phase.
+    The closed loop is H(f) = 1 / (1 - (f / natural)^2 + j f / (quality natural)). Its
+    natural frequency and quality are solved from the measured response at 450 kHz, so a
+    450 kHz input arrives with the measured amplitude and phase.
     """
 
     gain: float
     output_at_zero: float
-    bandwidth: float
-    lag: float
+    natural: float
+    quality: float
     slew_rise: float
     slew_fall: float
 
     @classmethod
     def from_results(cls, results):
         block = "front-end"
+        amplitude = _number(results, "amplitude_db", block)
+        delay = _number(results, "delay_s", block, positive=True)
+
+        # solve 1 / H at 450 kHz for the two loop terms
+        phase = 2 * math.pi * RESPONSE_FREQUENCY * delay
+        inverse = 10 ** (-amplitude / 20) * complex(math.cos(phase), math.sin(phase))
+        if not (inverse.real < 1 and inverse.imag > 0):
+            raise ModelError(f"front-end response at {RESPONSE_FREQUENCY / 1e3:g} kHz "
+                             f"({amplitude:.4g} dB, delay_s = {delay:.4g}) fits no two-pole loop")
+        ratio = math.sqrt(1 - inverse.real)
         return cls(
             gain=_number(results, "gain", block, positive=True),
             output_at_zero=_number(results, "output_at_zero_v", block),
-            bandwidth=_number(results, "bandwidth_hz", block, positive=True),
-            lag=_number(results, "delay_s", block, minimum=0.0),
+            natural=RESPONSE_FREQUENCY / ratio,
+            quality=ratio / inverse.imag,
             slew_rise=_number(results, "slew_rise_v_per_s", block, positive=True),
             slew_fall=_number(results, "slew_fall_v_per_s", block, positive=True),
         )
 
-    @property
-    def pole_time(self):
-        return 1 / (2 * math.pi * self.bandwidth)
-
-    @property
-    def excess_delay(self):
-        pole = math.atan(LAG_FREQUENCY / self.bandwidth) / (2 * math.pi * LAG_FREQUENCY)
-        return max(0.0, self.lag - pole)
+    def response(self, frequency):
+        """Closed-loop response against its DC value."""
+        ratio = np.asarray(frequency, dtype=float) / self.natural
+        return 1 / (1 - ratio ** 2 + 1j * ratio / self.quality)
 
     def settled(self, vin):
         return self.output_at_zero + self.gain * np.asarray(vin, dtype=float)
@@ -105,16 +114,32 @@ class FrontEnd:
     def output(self, signal, start, stop, step=STEP):
         """V(OUT) on a time grid for an input Vin = signal(t)."""
         times = np.arange(start, stop + step, step)
-        targets = self.settled(signal(times - self.excess_delay))
-        decay = 1 - math.exp(-step / self.pole_time)
+        targets = self.settled(signal(times))
+
+        # one step of the loop, exact for a straight line between grid points
+        omega = 2 * math.pi * self.natural
+        system = np.zeros((4, 4))
+        system[:2, :2] = [[0.0, 1.0], [-omega ** 2, -omega / self.quality]]
+        system[1, 2] = omega ** 2
+        system *= step
+        system[2, 3] = 1.0
+        exact = expm(system)
+
+        # terms of the state (a b; c d) and of the input's level and change (e f; g h)
+        (a, b), (c, d) = exact[:2, :2]
+        (e, f), (g, h) = exact[:2, 2:]
         rise, fall = self.slew_rise * step, self.slew_fall * step
 
-        # step the pole, clipped at either slew rate
-        level = float(targets[0])
+        # step the level and its slope, the change clipped at either slew rate
+        level, slope = float(targets[0]), 0.0
         levels = np.empty_like(targets)
-        for index, target in enumerate(targets):
-            change = (target - level) * decay
+        levels[0] = level
+        for index in range(1, len(targets)):
+            before, after = float(targets[index - 1]), float(targets[index])
+            change = (a - 1) * level + b * slope + e * before + f * (after - before)
+            slope = c * level + d * slope + g * before + h * (after - before)
             level += min(max(change, -fall), rise)
+            slope = min(max(slope, -self.slew_fall), self.slew_rise)
             levels[index] = level
         return times, levels
 
@@ -435,10 +460,18 @@ def model_transitions(channel, signal, conversions):
     return transition_levels(ramp_inputs_lsb(signal, conversions), record.sutel), record
 
 
-def ideal_channel(gain=4.0, noise_rms=0.0, bandwidth=5e6, slew=5e6):
+def loop_results(natural, quality):
+    """Amplitude and phase delay at 450 kHz of a two-pole loop, as the front-end runs give them."""
+    loop = FrontEnd(1.0, 0.0, natural, quality, 1.0, 1.0)
+    response = complex(loop.response(RESPONSE_FREQUENCY))
+    return {"amplitude_db": 20 * math.log10(abs(response)),
+            "delay_s": -cmath.phase(response) / (2 * math.pi * RESPONSE_FREQUENCY)}
+
+
+def ideal_channel(gain=4.0, noise_rms=0.0, natural=5e6, slew=5e6):
     """Channel with exact taps, no offsets and ample speed, for tests and the datasheet."""
     taps = 0.9 + LADDER_LSB * np.arange(1, COMPARATORS + 1)
-    front_end = {"gain": gain, "output_at_zero_v": 0.9, "bandwidth_hz": bandwidth, "delay_s": 0.0,
+    front_end = {"gain": gain, "output_at_zero_v": 0.9, **loop_results(natural, 0.5),
                  "slew_rise_v_per_s": slew, "slew_fall_v_per_s": slew, "taps_v": list(taps)}
     thresholds = {"offsets_v": [0.0] * COMPARATORS, "eval_start_s": 1e-9, "eval_end_s": 6e-9,
                   "select_fall_s": 0.7e-9}

@@ -1,11 +1,13 @@
 """Comparator thresholds in the quantizer block."""
 
 import math
+import os
+import re
 import sys
 
 import numpy as np
 
-from sutel.spice import Corner, SimulationError, simulate
+from sutel.spice import SPICE, Corner, SimulationError, simulate
 
 COMPARATORS = 15
 LSB_V = 25e-3
@@ -40,8 +42,15 @@ TRIP_RAMP_S = 20e-9
 SPARE_VREF_V = 0.9
 SPARE_VREFH_V = 1.3
 
+# quantizer copy with an input of its own for each isolation branch
+QUANTIZER_FILE = os.path.join(SPICE, "sutel_quantizer.spice")
+QUANTIZER = "sutel_quantizer"
+COPY = "sutel_quantizer_own_inputs"
+ISOLATION = "sutel_quantizer_isolation"
+INPUT_WIRE = "sutel_wire_input"
+
 NAME = "threshold_runs"
-TITLE = "SUTEL comparator thresholds, fifteen bisections in the quantizer"
+TITLE = "SUTEL comparator thresholds, fifteen bisections in the quantizer, each at its own tap"
 
 
 class Bisection:
@@ -357,12 +366,11 @@ def replay(figures, vdd, count=COMPARATORS):
     }
 
 
-def check_inputs(in_level_v, source_ohm, taps_v, tap_ohm):
+def check_inputs(source_ohm, taps_v, tap_ohm):
     try:
-        in_level_v = float(in_level_v)
         source_ohm = float(source_ohm)
     except (TypeError, ValueError):
-        raise ValueError("in_level_v and source_ohm must be numbers") from None
+        raise ValueError("source_ohm must be a number") from None
     if not (math.isfinite(source_ohm) and source_ohm > 0):
         raise ValueError(f"source_ohm {source_ohm} is not a positive resistance")
     taps_v = _levels(taps_v, COMPARATORS, "taps_v")
@@ -371,13 +379,83 @@ def check_inputs(in_level_v, source_ohm, taps_v, tap_ohm):
         raise ValueError("tap_ohm holds a resistance that is not positive")
     if np.any(np.diff(taps_v) <= 0):
         raise ValueError("taps_v must rise from TAP1 to TAP15")
-    if not (math.isfinite(in_level_v) and taps_v[0] - LSB_V <= in_level_v <= taps_v[-1] + LSB_V):
-        raise ValueError(f"in_level_v {in_level_v} V lies outside the ladder, "
-                         f"{taps_v[0]:.4g} to {taps_v[-1]:.4g} V")
-    return in_level_v, source_ohm, taps_v, tap_ohm
+    return source_ohm, taps_v, tap_ohm
 
 
-def fixture(in_level_v, source_ohm, tap_ohm):
+def _logical_lines(text):
+    """Netlist lines with their continuations joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def quantizer_copy(text, count=COMPARATORS):
+    """The quantizer subcircuit with isolation branch k fed from FEEDk instead of IN.
+
+    Every instance keeps its place, so a mismatch sample gives each device the draws that
+    it gets in the channel. IN keeps only its wire load, and anything else on IN fails.
+    """
+    logical = _logical_lines(text)
+    heads = [[word.lower() for word in line.split()[:2]] for line in logical]
+    starts = [position for position, head in enumerate(heads) if head == [".subckt", QUANTIZER]]
+    if len(starts) != 1:
+        raise SimulationError(f"{QUANTIZER_FILE} defines {QUANTIZER} {len(starts)} times, not once")
+    first = starts[0]
+    ends = [position for position in range(first + 1, len(logical))
+            if heads[position][:1] == [".ends"]]
+    if not ends:
+        raise SimulationError(f"{QUANTIZER_FILE}: {QUANTIZER} has no .ends")
+    last = ends[0]
+
+    # ports
+    ports = logical[first].split()[2:]
+    expected = ["IN"] + [f"TAP{k}" for k in range(1, count + 1)]
+    if any(port.upper() not in {name.upper() for name in ports} for port in expected):
+        raise SimulationError(f"{QUANTIZER} lacks one of the ports IN, TAP1 to TAP{count}")
+    feeds = [f"FEED{k}" for k in range(1, count + 1)]
+
+    # reroute the isolation branches
+    body = []
+    branches = []
+    wires = 0
+    for line in logical[first + 1:last]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            body.append(line)
+            continue
+        nodes = [word.upper() for word in words[1:-1]]
+        if "IN" not in nodes:
+            body.append(line)
+            continue
+        match = re.fullmatch(r"XI(\d+)", words[0], re.IGNORECASE)
+        if match and len(words) == 5 and nodes[0] == "IN" and words[-1].lower() == ISOLATION:
+            k = int(match.group(1))
+            if nodes[1] != f"IN{k}":
+                raise SimulationError(f"{QUANTIZER}: {words[0]} does not drive IN{k}")
+            branches.append(k)
+            body.append(" ".join([words[0], f"FEED{k}"] + words[2:]))
+            continue
+        if words[-1].lower() == INPUT_WIRE and nodes == ["IN", "VSS"]:
+            wires += 1
+            body.append(line)
+            continue
+        raise SimulationError(f"{QUANTIZER}: {words[0]} is on IN, and the copy feeds only "
+                              "the isolation branches from their own inputs")
+    if branches != list(range(1, count + 1)):
+        raise SimulationError(f"{QUANTIZER}: isolation branches on IN are {branches}, "
+                              f"not XI1 to XI{count} in order")
+    if wires != 1:
+        raise SimulationError(f"{QUANTIZER}: {wires} input wire loads on IN, not one")
+
+    header = [f".subckt {COPY} " + " ".join(ports), "+ " + " ".join(feeds)]
+    return header + body + [f".ends {COPY}"], ports + feeds
+
+
+def fixture(source_ohm, taps_v, tap_ohm, ports):
     lines = [
         "* supply",
         "VDD vdd 0 {vdd}",
@@ -386,14 +464,15 @@ def fixture(in_level_v, source_ohm, tap_ohm):
         f"VCLK clk_source 0 pulse(0 {{vdd}} {EDGE_S:.6g} 1n 1n 1u 2u)",
         "RCLK clk_source clk 50",
         "",
-        "* amplifier output through its output impedance",
-        f"VIN in_source 0 {in_level_v:.9g}",
-        f"RIN in_source in {source_ohm:.9g}",
-        "",
-        "* taps, each from its own source through the ladder's resistance",
+        "* each isolation branch from its own copy of the amplifier output",
+        "* Comparator k decides when IN is near TAP k, so its feed starts at its own tap.",
     ]
     for k in range(1, COMPARATORS + 1):
-        lines.append(f"VTAP{k} tap{k}_source 0 {in_level_v:.9g}")
+        lines.append(f"VFEED{k} feed{k}_source 0 {taps_v[k - 1]:.9g}")
+        lines.append(f"RFEED{k} feed{k}_source feed{k} {source_ohm:.9g}")
+    lines += ["", "* taps, each from its own source through the ladder's resistance"]
+    for k in range(1, COMPARATORS + 1):
+        lines.append(f"VTAP{k} tap{k}_source 0 {taps_v[k - 1]:.9g}")
         lines.append(f"RTAP{k} tap{k}_source tap{k} {tap_ohm[k - 1]:.9g}")
     spare_taps = " ".join(f"spare_tap{k}" for k in range(1, COMPARATORS + 1))
     lines += [
@@ -406,8 +485,13 @@ def fixture(in_level_v, source_ohm, tap_ohm):
         "XSPARE_FE vdd 0 spare_vref spare_vref spare_vref spare_out sutel_frontend",
         f"XSPARE_LADDER spare_vrefh spare_vref {spare_taps} 0 sutel_ladder",
     ]
-    taps = " ".join(f"tap{k}" for k in range(1, COMPARATORS + 1))
-    lines += ["", f"XQ vdd 0 clk in {taps} d0 d1 d2 d3 sutel_quantizer", ""]
+
+    # quantizer copy, its shared IN left with only its wire load
+    nodes = {"VDD": "vdd", "VSS": "0", "CLK": "clk", "IN": "idle_in"}
+    nodes.update({f"TAP{k}": f"tap{k}" for k in range(1, COMPARATORS + 1)})
+    nodes.update({f"FEED{k}": f"feed{k}" for k in range(1, COMPARATORS + 1)})
+    connections = " ".join(nodes.get(port.upper(), port.lower()) for port in ports)
+    lines += ["", "VIDLE idle_in 0 0", f"XQ {connections} {COPY}", ""]
 
     # decouple each tap so that it recovers from the kick as in the channel
     lines += [f"XCTAP{k} tap{k} 0 sutel_ladder_decap" for k in range(1, COMPARATORS + 1)]
@@ -425,9 +509,9 @@ def fixture(in_level_v, source_ohm, tap_ohm):
         "",
     ]
 
-    saved = ["v(clk)", "v(in)", "v(xq.xrom.eval)", f"v({SELECT_NODE})", "v(trip_in)", "v(trip_out)"]
+    saved = ["v(clk)", "v(xq.xrom.eval)", f"v({SELECT_NODE})", "v(trip_in)", "v(trip_out)"]
     for k in range(1, COMPARATORS + 1):
-        saved += [f"v(xq.t{k})", f"v(xq.tb{k})", f"v(xq.ref{k})"]
+        saved += [f"v(xq.in{k})", f"v(xq.t{k})", f"v(xq.tb{k})", f"v(xq.ref{k})"]
     lines.append(".save " + " ".join(saved))
     lines += [
         "",
@@ -440,11 +524,11 @@ def fixture(in_level_v, source_ohm, tap_ohm):
     return lines
 
 
-def _conversion(number, in_level_v):
+def _conversion(number, taps_v):
     ks = range(1, COMPARATORS + 1)
     lines = [f"* conversion {number}"]
     for k in ks:
-        lines += [f"let source = {in_level_v:.9g} - trial{k}", f"alter vtap{k} dc = source"]
+        lines += [f"let source = {taps_v[k - 1]:.9g} + trial{k}", f"alter vfeed{k} dc = source"]
     if number == 1:
         lines.append(f"tran {STEP_S:.6g} {FIRST_STOP_S:.6g}")
     else:
@@ -485,7 +569,7 @@ def _conversion(number, in_level_v):
     for k in ks:
         lines += [
             f'echo "c{number}_trial{k} = $&trial{k}"',
-            f"let level = (v(in)[0] - v(xq.ref{k})[0] - trial{k}) * 1e6",
+            f"let level = (v(xq.in{k})[0] - v(xq.ref{k})[0] - trial{k}) * 1e6",
             f'echo "c{number}_shift{k} = $&level"',
             f"let level = v(xq.t{k})[0]",
             f'echo "c{number}_tstart{k} = $&level"',
@@ -528,7 +612,7 @@ def _widen_lines(k, downward, indent):
     ]
 
 
-def control(in_level_v):
+def control(taps_v):
     ks = range(1, COMPARATORS + 1)
     lines = [
         ".control",
@@ -560,11 +644,11 @@ def control(in_level_v):
     # try both ends
     lines += ["", "* high ends"]
     lines += [f"let trial{k} = high{k}" for k in ks]
-    lines += _conversion(1, in_level_v)
+    lines += _conversion(1, taps_v)
     lines += [f"let highend{k} = decision{k}" for k in ks]
     lines += ["", "* low ends"]
     lines += [f"let trial{k} = low{k}" for k in ks]
-    lines += _conversion(2, in_level_v)
+    lines += _conversion(2, taps_v)
 
     # widen the brackets that do not hold, on their failing side
     lines += ["", "* widen brackets whose ends read alike"]
@@ -593,7 +677,7 @@ def control(in_level_v):
                 "  end",
                 "end",
             ]
-        lines += _conversion(number, in_level_v)
+        lines += _conversion(number, taps_v)
         for k in ks:
             lines += [
                 f"if direction{k} lt 0",
@@ -625,9 +709,12 @@ def control(in_level_v):
     return lines
 
 
-def measure_thresholds(corner, in_level_v, source_ohm, taps_v, tap_ohm):
-    in_level_v, source_ohm, taps_v, tap_ohm = check_inputs(in_level_v, source_ohm, taps_v, tap_ohm)
-    body = "\n".join(fixture(in_level_v, source_ohm, tap_ohm) + [""] + control(in_level_v))
+def measure_thresholds(corner, source_ohm, taps_v, tap_ohm):
+    source_ohm, taps_v, tap_ohm = check_inputs(source_ohm, taps_v, tap_ohm)
+    with open(QUANTIZER_FILE) as handle:
+        copy, ports = quantizer_copy(handle.read())
+    body = "\n".join(copy + [""] + fixture(source_ohm, taps_v, tap_ohm, ports) + [""]
+                     + control(taps_v))
     figures = simulate(corner, NAME, TITLE, body,
                        levels=("sutel_frontend.spice", "sutel_quantizer.spice"),
                        expect=("supply_v", "read_at_s", "conversions", "failed", "wordline_trip_v"))
@@ -640,16 +727,15 @@ def main():
     corner = Corner()
 
     # stand-ins for the front end and the ladder
-    in_level_v = 1.1
     source_ohm = 10.0
     taps_v = [0.925 + 0.025 * k for k in range(COMPARATORS)]
     tap_ohm = [1000.0] * COMPARATORS
-    print(f"stand-in inputs: IN {in_level_v} V through {source_ohm:g} Ohm, taps "
+    print(f"stand-in inputs: each IN through {source_ohm:g} Ohm at its own tap, taps "
           f"{taps_v[0]:.3f} to {taps_v[-1]:.3f} V through {tap_ohm[0]:g} Ohm each")
     print(f"bisecting {COMPARATORS} comparators at {corner.name}, seed {corner.seed}", file=sys.stderr)
     try:
-        result = measure_thresholds(corner, in_level_v, source_ohm, taps_v, tap_ohm)
-    except (SimulationError, ValueError) as error:
+        result = measure_thresholds(corner, source_ohm, taps_v, tap_ohm)
+    except (SimulationError, ValueError, OSError) as error:
         print(f"threshold runs failed: {error}", file=sys.stderr)
         return 1
 

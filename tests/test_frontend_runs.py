@@ -8,8 +8,10 @@ import pytest
 from sutel.frontend_runs import (
     FigureError,
     LSB_V,
+    SIGNAL_HZ,
     SLEW_WINDOW_S,
     TAPS,
+    amplitude_db,
     check_figures,
     check_log,
     crossing_time,
@@ -56,8 +58,8 @@ def ideal_ladder(unit_ohm=2500.0, source_ohm=50.0, low_v=0.9, high_v=1.3):
 
 def full_figures():
     return {"gain": 4.0, "output_at_zero_v": 0.9, "linearity_v": 1e-6, "vref_v": 0.9,
-            "bandwidth_hz": 4e6, "delay_s": 4e-8, "lag_s": 4e-8, "slew_rise_v_per_s": 3e6,
-            "slew_fall_v_per_s": 5e6, "zout_ohm": 700.0, "zout_dc_ohm": 50.0,
+            "bandwidth_hz": 4e6, "amplitude_db": -0.1, "delay_s": 4e-8, "lag_s": 4e-8,
+            "slew_rise_v_per_s": 3e6, "slew_fall_v_per_s": 5e6, "zout_ohm": 700.0, "zout_dc_ohm": 50.0,
             "taps_v": list(0.9 + 0.025 * np.arange(1, 16)), "tap_ohm": [1000.0] * TAPS}
 
 
@@ -203,6 +205,8 @@ def test_response_figures_take_the_quantizer_current_out():
 
     figures = response_figures(response, impedance)
     assert figures["bandwidth_hz"] == pytest.approx(4e6, rel=0.01)
+    assert figures["amplitude_db"] == pytest.approx(-10 * math.log10(1 + (450e3 / 4e6) ** 2), abs=1e-3)
+    assert figures["delay_s"] == pytest.approx(math.atan(450e3 / 4e6) / (2 * math.pi * 450e3), rel=1e-3)
     assert figures["zout_dc_ohm"] == pytest.approx(abs(amplifier[0]), rel=1e-9)
     assert figures["zout_ohm"] == pytest.approx(abs(amplifier[-1]), rel=1e-9)
 
@@ -304,15 +308,17 @@ def test_figure_lines_name_every_tap():
     assert names[:3] == ["gain", "output_at_zero_v", "linearity_v"]
     assert "tap1_v" in names and "tap15_v" in names
     assert "tap1_ohm" in names and "tap15_ohm" in names
-    assert len(names) == 11 + 2 * TAPS
+    assert "amplitude_db" in names
+    assert len(names) == 12 + 2 * TAPS
 
 
 def test_check_figures_refuses_missing_or_not_finite_figures():
     check_figures(full_figures())
-    figures = full_figures()
-    del figures["lag_s"]
-    with pytest.raises(FigureError):
-        check_figures(figures)
+    for name in ("lag_s", "amplitude_db"):
+        figures = full_figures()
+        del figures[name]
+        with pytest.raises(FigureError, match=name):
+            check_figures(figures)
     figures = full_figures()
     figures["zout_ohm"] = float("nan")
     with pytest.raises(FigureError):
@@ -349,3 +355,57 @@ def test_phase_lead_fails():
     frequency = np.logspace(4, 8, 81)
     with pytest.raises(FigureError, match="leads"):
         phase_delay(frequency, 4 * (1 + 1j * frequency / 4e6), 450e3)
+
+
+# Amplitude at the signal frequency
+
+def test_amplitude_of_a_single_pole():
+    frequency = np.logspace(4, 8, 81)
+    response = 4 / (1 + 1j * frequency / 1.8e6)
+    expected = -10 * math.log10(1 + (450e3 / 1.8e6) ** 2)
+    assert expected == pytest.approx(-0.2633, abs=1e-4)
+    assert amplitude_db(frequency, response, SIGNAL_HZ) == pytest.approx(expected, abs=1e-3)
+
+
+def test_amplitude_of_a_two_pole_loop_between_sweep_points():
+    # the tt loop, read at 450 kHz between the points at 447 and 501 kHz
+    frequency = np.logspace(4, 8, 81)
+    ratio = frequency / 1.8645e6
+    response = -4 / (1 - ratio ** 2 + 1j * ratio / 0.652)
+    assert amplitude_db(frequency, response, SIGNAL_HZ) == pytest.approx(-0.1026, abs=2e-3)
+    assert amplitude_db(frequency, 10 * response, SIGNAL_HZ) == pytest.approx(-0.1026, abs=2e-3)
+
+
+def test_amplitude_of_a_rising_response_is_positive():
+    frequency = np.logspace(4, 8, 81)
+    response = 4 * (1 + 1j * frequency / 1e6)
+    assert amplitude_db(frequency, response, SIGNAL_HZ) == pytest.approx(
+        10 * math.log10(1 + 0.45 ** 2), abs=1e-2)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "zero", "outside", "falling"])
+def test_amplitude_refuses_a_missing_or_garbled_sweep(change):
+    frequency = np.logspace(4, 8, 81)
+    response = 4 / (1 + 1j * frequency / 1.8e6)
+    target = SIGNAL_HZ
+    if change == "short":
+        response = response[:-1]
+    elif change == "nan":
+        response[40] = np.nan
+    elif change == "zero":
+        response[0] = 0
+    elif change == "outside":
+        target = 2e8
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(FigureError):
+        amplitude_db(frequency, response, target)
+
+
+def test_response_figures_need_the_response_vectors():
+    frequency = np.logspace(4, 8, 81)
+    vin = np.full(frequency.size, 10.0 + 0j)
+    response = plot(["frequency", "v(out)", "v(inp)"], [frequency, 4 * vin, vin])
+    impedance = plot(["frequency", "v(out)", "i(vsense)"], [frequency, vin, vin / 2])
+    with pytest.raises(FigureError, match="inn"):
+        response_figures(response, impedance)

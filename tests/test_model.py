@@ -16,6 +16,7 @@ from sutel.model import (
     ModelError,
     encode,
     ideal_channel,
+    loop_results,
     model_transitions,
     nand_code,
     nand_lines,
@@ -32,7 +33,7 @@ from sutel.patterns import COMPARATORS, allowed_patterns, late_changes, lines_af
 
 def block_results():
     taps = list(0.9 + 0.025 * np.arange(1, 16))
-    front_end = {"gain": 4.0, "output_at_zero_v": 0.9, "bandwidth_hz": 5e6, "delay_s": 40e-9,
+    front_end = {"gain": 4.0, "output_at_zero_v": 0.9, **loop_results(5e6, 0.6),
                  "slew_rise_v_per_s": 2e6, "slew_fall_v_per_s": 2e6, "taps_v": taps}
     thresholds = {"offsets_v": [0.0] * 15, "eval_start_s": 1e-9, "eval_end_s": 6e-9,
                   "select_fall_s": 0.8e-9}
@@ -86,23 +87,101 @@ def test_slew_limit_distorts():
 
 
 # amplifier
-def test_pole_settles_a_step():
-    front_end = FrontEnd(4.0, 0.9, 1e6, 0.0, 1e9, 1e9)
+# measured at tt and ss_hot: amplitude and phase delay at 450 kHz, and the loop they give
+TT_RESPONSE = {"amplitude_db": -0.1026, "delay_s": 132.45e-9}
+SS_HOT_RESPONSE = {"amplitude_db": -0.2839, "delay_s": 173.13e-9}
+
+
+def front_end_from(response, gain=4.0, slew=1e9):
+    return FrontEnd.from_results({"gain": gain, "output_at_zero_v": 0.9, **response,
+                                  "slew_rise_v_per_s": slew, "slew_fall_v_per_s": slew})
+
+
+def sine_response(front_end, frequency=450e3):
+    """Amplitude in dB and phase delay of V(OUT) for a small sine, fitted after it settles."""
+    times, levels = front_end.output(lambda t: 0.05 + 0.01 * np.sin(2 * math.pi * frequency * t),
+                                     -20e-6, 20e-6)
+    settled = times > 0
+    angle = 2 * math.pi * frequency * times[settled]
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(angle.size)])
+    sine_part, cosine_part, _ = np.linalg.lstsq(basis, levels[settled], rcond=None)[0]
+    amplitude = math.hypot(sine_part, cosine_part) / (front_end.gain * 0.01)
+    return 20 * math.log10(amplitude), -math.atan2(cosine_part, sine_part) / (2 * math.pi * frequency)
+
+
+def test_loop_is_solved_from_the_measured_response_at_tt():
+    front_end = front_end_from(TT_RESPONSE)
+    assert front_end.natural == pytest.approx(1.8645e6, rel=1e-3)
+    assert front_end.quality == pytest.approx(0.6520, rel=1e-3)
+    response = complex(front_end.response(450e3))
+    assert 20 * math.log10(abs(response)) == pytest.approx(-0.1026, abs=1e-6)
+    assert -np.angle(response) / (2 * math.pi * 450e3) == pytest.approx(132.45e-9, rel=1e-6)
+
+
+def test_loop_results_read_back():
+    for natural, quality in ((1.8e6, 0.65), (5e6, 0.5), (1.2e6, 0.9)):
+        front_end = front_end_from(loop_results(natural, quality))
+        assert front_end.natural == pytest.approx(natural, rel=1e-9)
+        assert front_end.quality == pytest.approx(quality, rel=1e-9)
+
+
+@pytest.mark.parametrize("response", [TT_RESPONSE, SS_HOT_RESPONSE])
+def test_sine_at_450_khz_keeps_the_measured_amplitude_and_phase(response):
+    amplitude, delay = sine_response(front_end_from(response))
+    assert amplitude == pytest.approx(response["amplitude_db"], abs=2e-3)
+    assert delay == pytest.approx(response["delay_s"], abs=0.2e-9)
+
+
+def test_critically_damped_loop_settles_a_step():
+    front_end = FrontEnd(4.0, 0.9, 1e6, 0.5, 1e9, 1e9)
     times, levels = front_end.output(lambda t: np.where(t >= 0, 10e-3, 0.0), -1e-6, 5e-6)
     tau = 1 / (2 * math.pi * 1e6)
     at_tau = np.interp(tau, times, levels)
-    assert at_tau == pytest.approx(0.9 + 0.04 * (1 - math.exp(-1)), abs=1.5e-3)
+    assert at_tau == pytest.approx(0.9 + 0.04 * (1 - 2 / math.e), abs=1e-3)
+    assert levels.max() <= 0.94 + 1e-9
     assert levels[-1] == pytest.approx(0.94, abs=1e-6)
 
 
+def test_underdamped_loop_overshoots_as_its_quality_gives():
+    front_end = FrontEnd(4.0, 0.9, 1e6, 1.0, 1e9, 1e9)
+    times, levels = front_end.output(lambda t: np.where(t >= 0, 10e-3, 0.0), -1e-6, 5e-6)
+    overshoot = math.exp(-math.pi / math.sqrt(4 * 1.0 ** 2 - 1))
+    assert (levels.max() - 0.94) / 0.04 == pytest.approx(overshoot, abs=2e-3)
+
+
 def test_slew_rate_limits_both_ways():
-    front_end = FrontEnd(4.0, 0.9, 100e6, 0.0, 1e6, 0.5e6)
+    front_end = FrontEnd(4.0, 0.9, 100e6, 0.5, 1e6, 0.5e6)
     times, levels = front_end.output(lambda t: np.where(t >= 0, 0.1, 0.0), -1e-6, 1e-6)
     slope = np.max(np.diff(levels) / np.diff(times))
     assert slope == pytest.approx(1e6, rel=0.01)
     times, levels = front_end.output(lambda t: np.where(t >= 0, 0.0, 0.1), -1e-6, 1e-6)
     slope = np.min(np.diff(levels) / np.diff(times))
     assert slope == pytest.approx(-0.5e6, rel=0.01)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("amplitude_db", "flat"), ("amplitude_db", float("nan")), ("delay_s", 0.0),
+    ("delay_s", -132.45e-9), ("delay_s", "late")])
+def test_garbled_front_end_response_fails(key, value):
+    response = dict(TT_RESPONSE)
+    response[key] = value
+    with pytest.raises(ModelError, match=key):
+        front_end_from(response)
+
+
+@pytest.mark.parametrize("key", ["amplitude_db", "delay_s"])
+def test_missing_front_end_response_fails(key):
+    response = dict(TT_RESPONSE)
+    del response[key]
+    with pytest.raises(ModelError, match=key):
+        front_end_from(response)
+
+
+@pytest.mark.parametrize("amplitude, delay", [(-1.0, 10e-9), (-0.1026, 20e-9)])
+def test_response_that_no_two_pole_loop_gives_fails(amplitude, delay):
+    # more loss than one pole with that phase
+    with pytest.raises(ModelError, match="two-pole"):
+        front_end_from({"amplitude_db": amplitude, "delay_s": delay})
 
 
 # encoders
@@ -206,7 +285,8 @@ def test_pwl_garbled(tmp_path):
 
 
 # block results
-@pytest.mark.parametrize("block, key", [(0, "gain"), (0, "taps_v"), (1, "offsets_v"),
+@pytest.mark.parametrize("block, key", [(0, "gain"), (0, "amplitude_db"), (0, "delay_s"),
+                                        (0, "taps_v"), (1, "offsets_v"),
                                         (1, "eval_start_s"), (1, "select_fall_s"),
                                         (2, "decide_times_s"), (2, "decide_tb_times_s"),
                                         (2, "isolation_delay_s"), (3, "noise_rms_v")])
@@ -218,7 +298,7 @@ def test_missing_block_result_fails(block, key):
 
 
 @pytest.mark.parametrize("block, key, value", [
-    (0, "gain", "four"), (0, "gain", float("nan")), (0, "bandwidth_hz", -1.0),
+    (0, "gain", "four"), (0, "gain", float("nan")), (0, "amplitude_db", "flat"),
     (0, "taps_v", [0.9] * 14), (1, "offsets_v", [0.0] * 14 + ["x"]),
     (2, "isolation_delay_s", 0.0), (2, "decide_times_s", [1e-9, 0.9e-9, 0.8e-9, 0.7e-9]),
     (1, "select_fall_s", "soon"), (1, "select_fall_s", -0.1e-9), (1, "select_fall_s", 5.5e-9),
@@ -279,17 +359,6 @@ def test_isolation_delays_and_attenuates_a_sine():
     swing = (levels[:, 7].max() - levels[:, 7].min()) / (ideal.max() - ideal.min())
     assert swing == pytest.approx(gain, abs=0.01)
     assert gain < 0.995
-
-
-def test_front_end_delay_matches_the_measured_phase():
-    front_end = FrontEnd(4.0, 0.9, 4e6, 55e-9, 1e9, 1e9)
-    frequency = 450e3
-    times, levels = front_end.output(lambda t: 0.05 + 0.01 * np.sin(2 * math.pi * frequency * t),
-                                     -20e-6, 20e-6, step=1e-9)
-    settled = times > 0
-    reference = np.sin(2 * math.pi * frequency * (times[settled] - 55e-9))
-    response = levels[settled] - levels[settled].mean()
-    assert np.corrcoef(response, reference)[0, 1] > 0.99999
 
 
 # late-decision deadline

@@ -9,20 +9,25 @@ import pytest
 from sutel.spice import SimulationError
 from sutel.threshold_runs import (
     COMPARATORS,
+    COPY,
     HALF_WIDTH_V,
     HALVINGS,
     MAX_CONVERSIONS,
+    QUANTIZER_FILE,
     Bisection,
     check_inputs,
     check_reset,
     control,
     conversion_figures,
+    fixture,
     latest_decision,
+    quantizer_copy,
     read_decisions,
     replay,
 )
 
 VDD = 1.8
+TAPS_V = [0.925 + 0.025 * k for k in range(COMPARATORS)]
 OFFSETS_V = np.array([-5.47, -1.72, 2.03, -1.41, 0.16, -2.03, 4.84, 2.34,
                       -5.47, 1.72, -0.78, 2.34, 1.41, -3.91, 0.16]) * 1e-3
 FINE_WIDTH_V = 2 * HALF_WIDTH_V / 2 ** HALVINGS
@@ -331,7 +336,7 @@ def test_replay_rejects_missing_and_garbled_figures():
 
 
 def test_deck_echoes_the_names_that_the_parser_reads():
-    lines = control(1.1)
+    lines = control(TAPS_V)
     echoed = set(re.findall(r'echo "(\w+) = ', "\n".join(lines)))
     figures = {name: 0.0 for name in echoed}
     for number in (1, 2, MAX_CONVERSIONS):
@@ -345,28 +350,123 @@ def test_deck_echoes_the_names_that_the_parser_reads():
 
 
 def test_trip_is_found_after_the_read_time_is_set():
-    lines = control(1.1)
+    lines = control(TAPS_V)
     read_at = lines.index("let read_at = cross + 5e-10")
     trip = lines.index("let trip = cross")
     fall = next(index for index, line in enumerate(lines) if "xq.xrom.x0" in line)
     assert read_at < trip < fall
-    assert sum(line.startswith("alter vtap") for line in lines) == MAX_CONVERSIONS * COMPARATORS
+    assert sum(line.startswith("alter vfeed") for line in lines) == MAX_CONVERSIONS * COMPARATORS
+    assert not any(line.startswith("alter vtap") for line in lines)
+
+
+# each comparator at its own tap
+
+def test_each_feed_is_tried_at_its_own_tap_plus_the_trial():
+    lines = control(TAPS_V)
+    first = lines.index("* conversion 1")
+    for k in (1, 8, 15):
+        at = lines.index(f"alter vfeed{k} dc = source", first)
+        assert lines[at - 1] == f"let source = {TAPS_V[k - 1]:.9g} + trial{k}"
+    assert "let level = (v(xq.in8)[0] - v(xq.ref8)[0] - trial8) * 1e6" in lines
+
+
+def test_fixture_holds_taps_and_feeds_at_the_tap_levels():
+    _, ports = quantizer_copy(open(QUANTIZER_FILE).read())
+    lines = fixture(1200.0, TAPS_V, [1000.0 + k for k in range(COMPARATORS)], ports)
+    assert "VFEED1 feed1_source 0 0.925" in lines and "VTAP1 tap1_source 0 0.925" in lines
+    assert "VFEED15 feed15_source 0 1.275" in lines and "VTAP15 tap15_source 0 1.275" in lines
+    assert "RFEED8 feed8_source feed8 1200" in lines and "RTAP8 tap8_source tap8 1007" in lines
+    quantizer = next(line for line in lines if line.startswith("XQ "))
+    words = quantizer.split()
+    assert words[-1] == COPY
+    assert words[1:-1] == ["vdd", "0", "clk", "idle_in"] + [f"tap{k}" for k in range(1, 16)] \
+        + [f"d{bit}" for bit in range(4)] + [f"feed{k}" for k in range(1, 16)]
+
+
+def test_fixture_keeps_the_channel_order_of_blocks():
+    _, ports = quantizer_copy(open(QUANTIZER_FILE).read())
+    lines = fixture(1200.0, TAPS_V, [1000.0] * COMPARATORS, ports)
+    order = [line.split()[0] for line in lines if line.startswith("X")]
+    assert order[:3] == ["XSPARE_FE", "XSPARE_LADDER", "XQ"]
+    assert order[3:18] == [f"XCTAP{k}" for k in range(1, 16)]
+
+
+# quantizer copy
+
+def instances(lines):
+    """Instance names in order, continuation lines joined."""
+    return [line.split()[0].upper() for line in lines if line.startswith(("X", "x"))]
+
+
+def product_body():
+    """The product quantizer's lines from its header on, continuations joined."""
+    text = open(QUANTIZER_FILE).read()
+    start = text.index(".subckt sutel_quantizer ")
+    text = text[start:text.index(".ends sutel_quantizer", start)]
+    return re.sub(r"\n\+\s*", " ", text).splitlines()
+
+
+def test_copy_keeps_every_instance_in_its_order():
+    copy, ports = quantizer_copy(open(QUANTIZER_FILE).read())
+    assert copy[0].split()[:2] == [".subckt", COPY] and copy[-1] == f".ends {COPY}"
+    assert instances(copy) == instances(product_body())
+    assert len(instances(copy)) > 60
+    assert ports[-COMPARATORS:] == [f"FEED{k}" for k in range(1, 16)]
+
+
+def test_copy_feeds_each_isolation_branch_from_its_own_input():
+    copy, _ = quantizer_copy(open(QUANTIZER_FILE).read())
+    for k in range(1, COMPARATORS + 1):
+        assert f"XI{k} FEED{k} IN{k} VSS sutel_quantizer_isolation" in copy
+        assert f"XR{k} TAP{k} REF{k} VSS sutel_quantizer_isolation" in copy
+    on_in = [line for line in copy[2:] if "IN" in line.upper().split()[1:-1]]
+    assert on_in == ["XWIN IN VSS sutel_wire_input"]
+
+
+def test_copy_changes_nothing_but_the_isolation_inputs():
+    copy, _ = quantizer_copy(open(QUANTIZER_FILE).read())
+    product = product_body()[1:]
+    body = copy[2:-1]
+    changed = [(old, new) for old, new in zip(product, body) if old != new]
+    assert len(body) == len(product)
+    assert len(changed) == COMPARATORS
+    for k, (old, new) in enumerate(changed, start=1):
+        assert old.split()[:2] == [f"XI{k}", "IN"] and new.split()[:2] == [f"XI{k}", f"FEED{k}"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XI7 IN IN7 VSS sutel_quantizer_isolation\n", ""), "in order"),
+    (("XI3 IN IN3 VSS", "XI3 IN IN4 VSS"), "does not drive IN3"),
+    (("XI4 IN IN4 VSS sutel_quantizer_isolation\nXI5 IN IN5 VSS sutel_quantizer_isolation",
+      "XI5 IN IN5 VSS sutel_quantizer_isolation\nXI4 IN IN4 VSS sutel_quantizer_isolation"), "in order"),
+    (("XWIN IN VSS sutel_wire_input", "XWIN IN VSS sutel_wire_input\nXEXTRA IN VSS sutel_wire_tap"),
+     "XEXTRA is on IN"),
+    (("XWIN IN VSS sutel_wire_input", "XWIN IN2 VSS sutel_wire_input"), "wire loads"),
+    ((".subckt sutel_quantizer VDD", ".subckt sutel_quantizer_other VDD"), "0 times"),
+    ((" IN TAP1 TAP2", " INPUT TAP1 TAP2"), "ports"),
+])
+def test_garbled_quantizer_fails(change, message):
+    text = open(QUANTIZER_FILE).read()
+    old, new = change
+    assert old in text
+    with pytest.raises(SimulationError, match=message):
+        quantizer_copy(text.replace(old, new, 1))
 
 
 # inputs
 
 def test_inputs_are_checked():
-    taps = [0.925 + 0.025 * k for k in range(COMPARATORS)]
-    check_inputs(1.1, 10, taps, [1000] * COMPARATORS)
+    taps = TAPS_V
+    check_inputs(10, taps, [1000] * COMPARATORS)
     with pytest.raises(ValueError, match="taps_v"):
-        check_inputs(1.1, 10, taps[:14], [1000] * COMPARATORS)
+        check_inputs(10, taps[:14], [1000] * COMPARATORS)
     with pytest.raises(ValueError, match="rise"):
-        check_inputs(1.1, 10, taps[::-1], [1000] * COMPARATORS)
+        check_inputs(10, taps[::-1], [1000] * COMPARATORS)
     with pytest.raises(ValueError, match="tap_ohm"):
-        check_inputs(1.1, 10, taps, [1000] * 14 + [0])
+        check_inputs(10, taps, [1000] * 14 + [0])
     with pytest.raises(ValueError, match="source_ohm"):
-        check_inputs(1.1, -10, taps, [1000] * COMPARATORS)
-    with pytest.raises(ValueError, match="outside the ladder"):
-        check_inputs(1.5, 10, taps, [1000] * COMPARATORS)
+        check_inputs(-10, taps, [1000] * COMPARATORS)
+    with pytest.raises(ValueError, match="taps_v"):
+        check_inputs(10, taps[:14] + [math.nan], [1000] * COMPARATORS)
     with pytest.raises(ValueError):
-        check_inputs("high", 10, taps, [1000] * COMPARATORS)
+        check_inputs("high", taps, [1000] * COMPARATORS)
