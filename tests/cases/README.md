@@ -20,8 +20,15 @@ truncated and garbled copies are made from these files in the same way, and a te
 if ngspice cannot write them.
 
 `sndr_yield/` is a small copy of what `signoff sim signoff/sutel.toml sndr --corner tt
---samples 5 --out DIR` leaves, written by hand for tests/test_sndr_yield.py: spec/values.csv
-with one sndr row a sample, each sample's command.log, and the summary log beside the
-folder. Four of the five samples meet 23 dB (sample 4 sits exactly on it), the median is
+--samples 5 --out DIR` leaves, written for tests/test_sndr_yield.py: spec/values.csv with
+one sndr row a sample, each sample's command.log, the summary log beside the folder, and
+`tt.commit`, the commit that `make sndr-yield` records for each corner. Four of the five samples meet 23 dB (sample 4 sits exactly on it), the median is
 24.21 dB, and the worst is sample 2 at 22.87 dB with its output at zero input 16.92 mV over
 the median. The tests copy the folder and damage the copy for the failing cases.
+
+`sndr_loss/ss_hot_sample_1.json` is the block record that benches/sndr.py wrote in
+`signoff sim signoff/sutel.toml sndr --corner ss_hot --samples 2` (sample 1, model with the
+front end's amplitude taken at 450 kHz and each threshold bisected at its own tap).
+tests/test_sndr_loss.py rebuilds the model from it. A record from before a change of the
+model no longer reproduces its own figure, and the loss breakdown refuses it, so this file
+must be written again by the same command whenever the model changes.
