@@ -4,13 +4,18 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= ramp
 RUNS ?= build/signoff/sutel
-SNDR_YIELD_CORNERS ?= tt fs_hot
+SNDR_YIELD_CORNERS ?= tt ss_hot ff_cold sf_cold fs_hot
+SNDR_LOSS ?= sweeps/sndr_loss.md
 SAMPLES ?= 30
 JOBS ?= 2
 CONFIGS := $(wildcard signoff/*.toml)
+MAIN_CONFIGS := signoff/sutel.toml
+SIDE_CONFIGS := signoff/sutel_agreement.toml signoff/sutel_rom.toml
+CORES ?= $(shell nproc)
+SIDE_CORES := 2
 STAMP := build/.deps
 
-.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings reference-impedance late-sweep sine-check sndr-yield datasheet
+.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings reference-impedance late-sweep sine-check sndr-yield sndr-loss datasheet
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -39,12 +44,34 @@ layout-picture: layout
 	$(PYTHON) layout/plot_layout.py build/gds doc/layout.png
 
 # every configuration, whole
+# With six cores or more, the mismatch ramps and then the drawn cells run in a lane of two
+# cores beside the channel, so that the longest runs start at once. A configuration in no
+# lane stops the sign-off.
 signoff: $(STAMP)
-	@status=0; for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
+	  case " $(MAIN_CONFIGS) $(SIDE_CONFIGS) " in *" $$config "*) continue ;; esac; \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	  echo "$$config is in no sign-off lane of the Makefile"; exit 1; \
+	done
+	@mkdir -p build; rm -f build/signoff_side.failed; status=0; \
+	if [ $(CORES) -ge 6 ]; then \
+	  ( for config in $(SIDE_CONFIGS); do \
+	      echo "signoff run $$config -j $(SIDE_CORES)"; \
+	      signoff run $$config -j $(SIDE_CORES) || echo $$config >> build/signoff_side.failed; \
+	    done ) > build/signoff_side.log 2>&1 & side=$$!; \
+	  for config in $(MAIN_CONFIGS); do \
+	    echo "signoff run $$config -j $$(( $(CORES) - $(SIDE_CORES) ))"; \
+	    signoff run $$config -j $$(( $(CORES) - $(SIDE_CORES) )) || status=1; \
+	  done; \
+	  wait $$side || status=1; \
+	  echo; cat build/signoff_side.log; \
+	  [ ! -e build/signoff_side.failed ] || status=1; \
+	else \
+	  for config in $(MAIN_CONFIGS) $(SIDE_CONFIGS); do \
+	    echo "signoff run $$config -j $(CORES)"; \
+	    signoff run $$config -j $(CORES) || status=1; \
+	  done; \
+	fi; exit $$status
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: layout
@@ -64,23 +91,38 @@ late-sweep: layout
 
 # 64 conversions at 450 kHz on transistors against the model, tt and ss_hot, outside CI
 sine-check: layout
-	mkdir -p build/sine_check
-	signoff sim sweeps/sine_check.toml sine_check --corner tt --out build/sine_check/tt > build/sine_check/tt.log
-	signoff sim sweeps/sine_check.toml sine_check --corner ss_hot --out build/sine_check/ss_hot > build/sine_check/ss_hot.log
+	@out=$(or $(SINE_CHECK_OUT),build/sine_check); status=0; mkdir -p $$out; \
+	for corner in tt ss_hot; do \
+	  echo "sine check at $$corner: nominal and two mismatch samples"; \
+	  signoff sim sweeps/sine_check.toml sine_check --corner $$corner -j 2 \
+	    --out $$out/$$corner > $$out/$$corner.log 2>&1 \
+	    || { echo "signoff sim exited non-zero at $$corner, see $$out/$$corner.log"; status=1; }; \
+	done; \
+	$(PYTHON) benches/sine_check.py --summary $$out --corners tt ss_hot --samples 2 || status=1; \
+	exit $$status
 
-# sndr over fixed-seed mismatch samples at tt and the worst corner, outside CI
+# sndr over fixed-seed mismatch samples at every corner, outside CI
 # A missed sample makes signoff sim exit non-zero, so the loop goes on and the script
-# fails instead when a sample left no figure.
+# fails instead when a sample left no figure. The commit is read at the start of each
+# corner, without taking the index lock, and marked dirty for uncommitted changes.
 sndr-yield: layout
 	rm -rf build/sndr_yield
 	mkdir -p build/sndr_yield
 	@for corner in $(SNDR_YIELD_CORNERS); do \
 	  echo "sndr at $$corner, $(SAMPLES) samples"; \
+	  git --no-optional-locks describe --always --dirty --exclude '*' \
+	    > build/sndr_yield/$$corner.commit || exit 1; \
 	  signoff sim signoff/sutel.toml sndr --corner $$corner --samples $(SAMPLES) -j $(JOBS) \
 	    --out build/sndr_yield/$$corner > build/sndr_yield/$$corner.log 2>&1 \
 	    || echo "signoff sim exited non-zero at $$corner (a missed sample or a failed run)"; \
 	done
 	$(PYTHON) sweeps/sndr_yield.py build/sndr_yield sweeps/sndr_yield.md $(SAMPLES) $(SNDR_YIELD_CORNERS)
+
+# SNDR that each error costs in one sndr run, from the block results that it recorded,
+# e.g. make sndr-loss SNDR_RUN=build/sndr_yield/ss_hot/spec/sndr/ss_hot_sample_15
+sndr-loss: $(STAMP)
+	@test -n "$(SNDR_RUN)" || { echo "SNDR_RUN must name one sample's run folder"; exit 1; }
+	$(PYTHON) sweeps/sndr_loss.py $(SNDR_RUN) $(SNDR_LOSS)
 
 # datasheet curves from the runs of make signoff and make sine-check, committed
 datasheet: $(STAMP)

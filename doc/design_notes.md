@@ -238,6 +238,25 @@ ladder faster than IN through its 50 kOhm. REF now has the same 50 kOhm and 1 pF
 as IN: a ten-conversion ramp at ff_cold went from 0.129 to 0.080 LSB, and the offset sigma
 at tt from 2.68 to 2.29 mV.
 
+**Bench common mode above its range.** The channel sources tied INN to 25 mV through 1 Ohm
+and drove the shunt current into INP, so INN rose with the current and the mean of INP and
+INN was 55 mV at mid-scale and 85 mV at full scale, outside the 0 to 50 mV range, while the
+comments said 25 mV. The shunt is now two 5 Ohm halves whose centre sits on 25 mV, and
+ISHUNT runs from INN to INP, so the common mode is 25 mV at every code. The channel benches,
+the front end's offset bench and its block run all use this shunt. In `signoff sim` of the
+front end's offset bench at tt (30 samples, schematic) INP read 50.03 mV and INN 0.03 mV at
+mid-scale, and the offset sigma was 3.50 mV. The common-mode deck still converts at 0 and
+50 mV.
+
+**Raw files through spicelib.** The hand-written raw file reader was replaced by spicelib,
+which reads every value of the binary and ASCII files of the raw file tests. spicelib alone
+read several damaged files without a word: a stray line in the header, a misnumbered
+vector entry, bytes after a binary block, a header that promises one point more than the
+first of two plots holds, and an ASCII file cut inside its last number. sutel/rawfile.py
+therefore still checks the header line by line and measures the data block against the
+announced points before spicelib reads the values, and every test that refuses a
+truncated, garbled or missing file was kept.
+
 ## Front end
 
 **No wire loads in the front end.** The difference amplifier placed no estimated wire
@@ -256,6 +275,16 @@ stack replaced it.
 
 **Comments after a device line.** Text after an instance was read as more node or model
 names, so the cell was refused. Comments are on lines of their own.
+
+**Shared mismatch draws in multiplied devices.** The OTA's tail (m=4), its second stage's
+source (m=28) and the bias mirror (m=8, with the start-up sink at m=2) each drew one
+device's mismatch for all their copies, because the kit scales its draw by the instance's
+mult parameter and not by m. That overstated the spread of the currents that they set.
+Each now carries mult equal to m, so its single draw has the sigma of the whole area. A
+deck of twenty m=4 instances with mult=1 and twenty with mult=4 (tt_mm, one seed) gave
+0.81 % and 0.33 % current sigma, close to the factor of two expected. The front end's
+offset sigma at tt moved from 3.48 to 3.50 mV (`signoff sim` of frontend_offset, 30
+samples, schematic), since the pair and the mirror set it and neither is multiplied.
 
 **Low crossover and margin.** The first sizing crossed at 1.6 MHz with 56.7 deg, because the
 fifteen 50 kOhm and 1 pF branches are half capacitive near 3 MHz and gm6 was 226 uS. A
