@@ -89,7 +89,8 @@ late-sweep: layout
 	signoff sim sweeps/late_sweep.toml late_sweep --corner ss_hot --out build/late_sweep/ss_hot > build/late_sweep/ss_hot.log
 	$(PYTHON) sweeps/late_sweep.py build/late_sweep sweeps/late_sweep.md tt ss_hot
 
-# 64 conversions at 450 kHz on transistors against the model, tt and ss_hot, outside CI
+# 64 conversions at 450 kHz on transistors against the model, tt and ss_hot, nominal and
+# two mismatch samples each, outside CI
 sine-check: layout
 	@out=$(or $(SINE_CHECK_OUT),build/sine_check); status=0; mkdir -p $$out; \
 	for corner in tt ss_hot; do \

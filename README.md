@@ -179,8 +179,9 @@ Other targets:
 | `make signoff` | runs the whole sign-off of every configuration in signoff/ |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and the input common-mode deck, outside CI, and writes crossings/RESULTS.md |
 | `make late-sweep` | runs all 68 late changes at both push times at tt and ss_hot, outside CI, and writes sweeps/late_sweep.md |
-| `make sine-check` | runs 64 channel conversions of a 453 kHz sine on transistors at tt and ss_hot, outside CI, each against the model at the same sample instants |
-| `make sndr-yield` | runs the sndr bench over 30 fixed-seed mismatch samples at tt and fs_hot (the corners are `SNDR_YIELD_CORNERS`, the count `SAMPLES`), outside CI, and writes sweeps/sndr_yield.md |
+| `make sine-check` | runs 64 channel conversions of a 453 kHz sine on transistors at tt and ss_hot, nominal and two mismatch samples each, outside CI, each against the model at the same sample instants |
+| `make sndr-yield` | runs the sndr bench over 30 fixed-seed mismatch samples at every corner (the corners are `SNDR_YIELD_CORNERS`, the count `SAMPLES`), outside CI, and writes sweeps/sndr_yield.md |
+| `make sndr-loss SNDR_RUN=DIR` | rebuilds the model of one sndr run from its block record, removes each error in turn and writes what each is worth to sweeps/sndr_loss.md |
 | `make datasheet` | redraws the datasheet's curves in doc/ from the runs of `make signoff` and `make sine-check` |
 
 `bash .ci/run` is what CI runs: the Debian and Python packages, the tests, the generated

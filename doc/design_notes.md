@@ -594,6 +594,29 @@ differed by 1. The lag is now the phase delay of the closed-loop response at 450
 model, not a delay, since a step lands about 36 ns before the edge and a sine about
 52 ns.
 
+**Model amplitude at 450 kHz.** The model then put a single pole at the measured -3 dB
+frequency and a pure delay for the rest of the phase, which gave -0.26, -0.49 and -0.41 dB
+at 450 kHz at tt, ss_hot and sf_cold, where the AC run gave -0.11, -0.29 and -0.19 dB. The
+closed loop is second order, with a Q of 0.61 to 0.70, so one pole cannot give both the
+amplitude and the phase. The block run now reads the amplitude at 450 kHz against 10 kHz
+from the same AC response as the phase delay, and the model's front end is a two-pole loop,
+H = 1/(1 - (f/f0)^2 + j f/(Q f0)), with f0 and Q solved from both. It needs no separate
+delay, and away from 450 kHz it follows the AC run (at tt -0.73 dB and -49.1 deg at 1 MHz
+against a measured -0.66 dB and -48.6 deg). Each 5 ns step is the exact response to a
+straight line between grid points, with the slope clipped at the measured slew rates.
+
+| Corner | Amplitude at 450 kHz | Phase delay | f0 | Q |
+|---|---|---|---|---|
+| tt | -0.103 dB | 132.45 ns | 1.865 MHz | 0.652 |
+| ss_hot | -0.284 dB | 173.13 ns | 1.516 MHz | 0.611 |
+| sf_cold | -0.184 dB | 165.21 ns | 1.517 MHz | 0.645 |
+| ff_cold | -0.011 dB | 96.43 ns | 2.383 MHz | 0.700 |
+| fs_hot | -0.037 dB | 102.30 ns | 2.327 MHz | 0.675 |
+
+The figures are from `signoff sim signoff/sutel.toml sndr --samples 0` at each corner (block
+runs of the schematic, ROM and latches extracted). The nominal SNDR moved from 26.031 to
+25.931 dB at tt and from 25.548 to 25.922 dB at ss_hot (model).
+
 **Transistor check at 450 kHz.** `make sine-check` runs 64 conversions of a 453.1 kHz
 full-scale sine (29 cycles) through the whole channel, with the ROM and latches extracted,
 after two conversions to settle, at tt and ss_hot (nominal, no mismatch), and the model of
@@ -611,6 +634,64 @@ d4f6a1b, and again on the tree of commit 945893d after the front end's bandwidth
 A 64-sample SNDR is coarse, and each code that differs moves it by a few tenths of a dB.
 Every difference is of one code, so the model follows the slower front end's gain and phase
 at 450 kHz.
+
+The check now also runs two fixed-seed mismatch samples at tt and at ss_hot, the corner
+with the least SNDR margin, each against the model built from that sample's own block
+runs. On the tree of commit 6f32ef0 (`make sine-check`, schematic with the ROM and latches
+extracted, model with the two-pole front end and the thresholds bisected at their own
+taps):
+
+| Run | SNDR, transistors | SNDR, model | Codes that differ by 1 | Old model on the same record |
+|---|---|---|---|---|
+| tt | 26.11 dB | 26.09 dB | 1 of 64 | 26.14 dB, 4 codes |
+| tt sample 1 | 24.83 dB | 25.00 dB | 2 of 64 | 24.54 dB, 3 codes |
+| tt sample 2 | 25.41 dB | 25.28 dB | 1 of 64 | 25.15 dB, 5 codes |
+| ss_hot | 25.72 dB | 26.05 dB | 6 of 64 | 25.78 dB, 7 codes |
+| ss_hot sample 1 | 24.30 dB | 24.29 dB | 4 of 64 | 24.43 dB, 9 codes |
+| ss_hot sample 2 | 24.91 dB | 25.07 dB | 4 of 64 | 24.47 dB, 6 codes |
+
+No code differs by more than 1, and the model lies within -0.13 to +0.17 dB of the
+transistors at tt and -0.00 to +0.33 dB at ss_hot. On a 64-conversion record one code
+moved by 1 changes the SNDR by 0.58 to 0.82 dB (the median of each run) and by up to
+1.57 dB, so the record cannot tell the model from the transistors more finely than about
+one code, and every gap above is within it. At ss_hot every differing code is the model's
+one higher, which points to thresholds about 0.06 to 0.09 LSB higher on transistors than
+in the model, the same direction as the ramp's one-step lag on t3 to t11 at that corner.
+Its cause was not looked into. The front end's DC levels are measured with CLK held low,
+which is one candidate.
+
+**SNDR's least margin at ss_hot.** The yield was first run at tt and fs_hot only, with
+sf_cold added as the CI run's lowest corner. The sndr bench over 30 samples at ss_hot then
+gave 23.513 to 25.638 dB, with sample 15 at 23.513 dB, 0.51 dB over the specification's
+23 dB, so ss_hot and not sf_cold had the least margin. `make sndr-yield` now runs every
+corner. On commit 6f32ef0, with the two-pole front end, the thresholds bisected at their own
+taps, the centred shunt and mult on the multiplied devices, every one of the 150 samples
+gave at least 24 dB (sweeps/sndr_yield.md, model):
+
+| Corner | Range | Median | Lowest sample |
+|---|---|---|---|
+| tt | 24.723 to 25.782 dB | 25.343 dB | 26 |
+| ss_hot | 24.142 to 25.736 dB | 25.166 dB | 15 |
+| ff_cold | 24.596 to 25.692 dB | 25.181 dB | 26 |
+| sf_cold | 24.657 to 25.769 dB | 25.320 dB | 15 |
+| fs_hot | 24.324 to 25.545 dB | 25.071 dB | 6 |
+
+ss_hot sample 15 is still the lowest of all. `make sndr-loss` rebuilt its model from the
+block record that the sndr bench wrote, reproduced its 24.142 dB, and removed each error
+in turn (sweeps/sndr_loss.md). Its comparator offsets cost the most: all fifteen together
+are worth 1.78 dB, comparator 15 at +9.2 mV alone 0.71 dB and comparator 1 at -7.0 mV
+0.35 dB. The front end's response at 450 kHz is worth 0.57 dB and the isolation RC on IN
+0.40 dB, both mostly through the smaller sine, and the noise 0.05 dB. The front end's
+offset (+1.5 mV from VREF in this sample) and gain error, the late decisions, the skew and
+the slew are each worth under 0.03 dB. With every error removed the model gives 25.590 dB,
+the ideal quantizer's figure on this sine, which spans exactly 16 LSB and so gives
+25.596 dB rather than 25.84 dB.
+
+The lowest samples of every corner now meet 24 dB, so no circuit was changed for the SNDR.
+The lever that remains is the comparators' input pair. Its area sets the offsets that
+hold most of the loss and the offset_sigma stretch figure (2.25 mV at tt against 3 mV), and
+it also sets the kick, the decision time and the balance of a tied comparator, so it is to
+be sized with the comparator's drawn, common-centroid layout and not alone.
 
 **A looser trtol for the agreement ramp.** To bring the agreement bench toward its
 10-minute aim, twelve conversions around transition 8 at tt were run with the extracted ROM
@@ -632,9 +713,28 @@ quantizer first where the channel places the front end and ladder ahead of it, s
 comparators of one sample got other draws in the two decks. The threshold deck now places
 idle copies of the front end and ladder ahead of the quantizer, and the tap decoupling
 after it. The same run then gave 0.125 LSB in both samples (13 of 15 transitions equal in
-sample 1) and 0 LSB without mismatch, so bisecting each comparator at its own common mode
-was not needed. The new draws left the sndr row met: 24.15 to 25.53 dB at tt and 24.02 to
-25.50 dB at fs_hot over the three samples (`signoff sim` of the sndr bench, model).
+sample 1) and 0 LSB without mismatch. The new draws left the sndr row met: 24.15 to
+25.53 dB at tt and 24.02 to 25.50 dB at fs_hot over the three samples (`signoff sim` of
+the sndr bench, model).
+
+**Every threshold bisected at mid-scale.** The pass of the entry above does not show that the
+model carries a sample's thresholds. The ramp reads each transition on its 1/8 LSB grid, so
+the row fails only when a transition is three steps (9.4 mV at the ladder) off, against
+thresholds that spread by 2.3 mV sigma. The threshold deck also held its one IN at
+mid-scale and moved the taps, so every comparator was bisected at the mid-scale common
+mode, where the channel decides comparator k with IN near tap k. Offset bench copies at
+taps 1, 8 and 15 gave -2.334, -2.568 and -2.803 mV for sample 2 at tt. The deck now builds,
+at run time, a copy of the quantizer from the text of spice/sutel_quantizer.spice in which
+each isolation branch on IN has its own feed, with every instance in its order, so the
+draws stay the channel's. Feed k sits at tap k plus the trial. The run fails if the
+quantizer's text holds any other use of IN or a branch is missing or out of order. For
+sample 2 at tt the old deck with IN at tap 1's level gave comparator 1 at -2.656 mV and with
+IN at tap 13's level comparator 13 at 8.281 mV (5.781 mV at tap 1's level), and the new
+deck gives -2.656 and 8.594 mV, within one step of its 0.31 mV resolution. The ramp's
+transition_error_lsb stayed at 0, 0.125 and 0.125 LSB for the nominal run and samples 1
+and 2 at tt (`signoff sim signoff/sutel.toml ramp --corner tt --samples 2`), with every
+transition where it was. The remaining one-step errors sit where the model's static level
+lies 0.003 to 0.035 LSB under a grid boundary.
 
 **Sampling instants ahead of the edge.** A step on IN flips the decision when it lands
 36 ns before the CLK edge at tt, because of the isolation. The comparator's own instant is
