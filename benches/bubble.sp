@@ -50,7 +50,7 @@ XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 + v(xq.xrom.x0) v(xq.xrom.x1) v(xq.xrom.x2) v(xq.xrom.x3) v(xq.xrom.x4) v(xq.xrom.x5) v(xq.xrom.x6)
 + v(xq.xrom.x7) v(xq.xrom.x8) v(xq.xrom.x9) v(xq.xrom.x10) v(xq.xrom.x11) v(xq.xrom.x12) v(xq.xrom.x13)
 + v(xq.xrom.x14) v(xq.xrom.x15)
-.tran 1n 56.25u 0 20n
+.tran 1n 56.25u 0 50n
 
 .control
 set filetype=binary

@@ -73,52 +73,86 @@ XDC15 tap15 0 sutel_ladder_decap
 RTIE15 xq.ref15 xq.in15 1e12
 
 * bench stimuli on the changing comparator's outputs, not part of the quantizer
-* BJOIN holds OUTA and OUTB joined through 1 Ohm until v(release) rises, and BPUSH then
+* SJOIN holds OUTA and OUTB joined through 1 Ohm until v(release) rises, and BPUSH then
 * drains 10 uA from OUTA toward a decision of one, fading as OUTA nears VSS.
-VSELECT1 select1 0 0
-BJOIN1 xq.xc1.outa xq.xc1.outb i = v(select1) * (1 - v(release)) * (v(xq.xc1.outa) - v(xq.xc1.outb))
+* KLU lost the operating point at ff_cold with the join as a B source between OUTA and OUTB,
+* and with a B source reading a node that a voltage source sets directly. The join is
+* therefore a switch, and the controls reach BPUSH through 1 Ohm.
+.model bench_join sw vt=2e-4 vh=1e-4 ron=1 roff=1e12
+VSELECT1 select1_source 0 0
+RSELECT1 select1_source select1 1
+BJOIN1 join1 0 v = v(select1) * (1 - v(release))
+SJOIN1 xq.xc1.outa xq.xc1.outb join1 0 bench_join
 BPUSH1 xq.xc1.outa 0 i = v(select1) * v(release) * 1e-5 * max(tanh(v(xq.xc1.outa) / 0.1), 0)
-VSELECT2 select2 0 0
-BJOIN2 xq.xc2.outa xq.xc2.outb i = v(select2) * (1 - v(release)) * (v(xq.xc2.outa) - v(xq.xc2.outb))
+VSELECT2 select2_source 0 0
+RSELECT2 select2_source select2 1
+BJOIN2 join2 0 v = v(select2) * (1 - v(release))
+SJOIN2 xq.xc2.outa xq.xc2.outb join2 0 bench_join
 BPUSH2 xq.xc2.outa 0 i = v(select2) * v(release) * 1e-5 * max(tanh(v(xq.xc2.outa) / 0.1), 0)
-VSELECT3 select3 0 0
-BJOIN3 xq.xc3.outa xq.xc3.outb i = v(select3) * (1 - v(release)) * (v(xq.xc3.outa) - v(xq.xc3.outb))
+VSELECT3 select3_source 0 0
+RSELECT3 select3_source select3 1
+BJOIN3 join3 0 v = v(select3) * (1 - v(release))
+SJOIN3 xq.xc3.outa xq.xc3.outb join3 0 bench_join
 BPUSH3 xq.xc3.outa 0 i = v(select3) * v(release) * 1e-5 * max(tanh(v(xq.xc3.outa) / 0.1), 0)
-VSELECT4 select4 0 0
-BJOIN4 xq.xc4.outa xq.xc4.outb i = v(select4) * (1 - v(release)) * (v(xq.xc4.outa) - v(xq.xc4.outb))
+VSELECT4 select4_source 0 0
+RSELECT4 select4_source select4 1
+BJOIN4 join4 0 v = v(select4) * (1 - v(release))
+SJOIN4 xq.xc4.outa xq.xc4.outb join4 0 bench_join
 BPUSH4 xq.xc4.outa 0 i = v(select4) * v(release) * 1e-5 * max(tanh(v(xq.xc4.outa) / 0.1), 0)
-VSELECT5 select5 0 0
-BJOIN5 xq.xc5.outa xq.xc5.outb i = v(select5) * (1 - v(release)) * (v(xq.xc5.outa) - v(xq.xc5.outb))
+VSELECT5 select5_source 0 0
+RSELECT5 select5_source select5 1
+BJOIN5 join5 0 v = v(select5) * (1 - v(release))
+SJOIN5 xq.xc5.outa xq.xc5.outb join5 0 bench_join
 BPUSH5 xq.xc5.outa 0 i = v(select5) * v(release) * 1e-5 * max(tanh(v(xq.xc5.outa) / 0.1), 0)
-VSELECT6 select6 0 0
-BJOIN6 xq.xc6.outa xq.xc6.outb i = v(select6) * (1 - v(release)) * (v(xq.xc6.outa) - v(xq.xc6.outb))
+VSELECT6 select6_source 0 0
+RSELECT6 select6_source select6 1
+BJOIN6 join6 0 v = v(select6) * (1 - v(release))
+SJOIN6 xq.xc6.outa xq.xc6.outb join6 0 bench_join
 BPUSH6 xq.xc6.outa 0 i = v(select6) * v(release) * 1e-5 * max(tanh(v(xq.xc6.outa) / 0.1), 0)
-VSELECT7 select7 0 0
-BJOIN7 xq.xc7.outa xq.xc7.outb i = v(select7) * (1 - v(release)) * (v(xq.xc7.outa) - v(xq.xc7.outb))
+VSELECT7 select7_source 0 0
+RSELECT7 select7_source select7 1
+BJOIN7 join7 0 v = v(select7) * (1 - v(release))
+SJOIN7 xq.xc7.outa xq.xc7.outb join7 0 bench_join
 BPUSH7 xq.xc7.outa 0 i = v(select7) * v(release) * 1e-5 * max(tanh(v(xq.xc7.outa) / 0.1), 0)
-VSELECT8 select8 0 0
-BJOIN8 xq.xc8.outa xq.xc8.outb i = v(select8) * (1 - v(release)) * (v(xq.xc8.outa) - v(xq.xc8.outb))
+VSELECT8 select8_source 0 0
+RSELECT8 select8_source select8 1
+BJOIN8 join8 0 v = v(select8) * (1 - v(release))
+SJOIN8 xq.xc8.outa xq.xc8.outb join8 0 bench_join
 BPUSH8 xq.xc8.outa 0 i = v(select8) * v(release) * 1e-5 * max(tanh(v(xq.xc8.outa) / 0.1), 0)
-VSELECT9 select9 0 0
-BJOIN9 xq.xc9.outa xq.xc9.outb i = v(select9) * (1 - v(release)) * (v(xq.xc9.outa) - v(xq.xc9.outb))
+VSELECT9 select9_source 0 0
+RSELECT9 select9_source select9 1
+BJOIN9 join9 0 v = v(select9) * (1 - v(release))
+SJOIN9 xq.xc9.outa xq.xc9.outb join9 0 bench_join
 BPUSH9 xq.xc9.outa 0 i = v(select9) * v(release) * 1e-5 * max(tanh(v(xq.xc9.outa) / 0.1), 0)
-VSELECT10 select10 0 0
-BJOIN10 xq.xc10.outa xq.xc10.outb i = v(select10) * (1 - v(release)) * (v(xq.xc10.outa) - v(xq.xc10.outb))
+VSELECT10 select10_source 0 0
+RSELECT10 select10_source select10 1
+BJOIN10 join10 0 v = v(select10) * (1 - v(release))
+SJOIN10 xq.xc10.outa xq.xc10.outb join10 0 bench_join
 BPUSH10 xq.xc10.outa 0 i = v(select10) * v(release) * 1e-5 * max(tanh(v(xq.xc10.outa) / 0.1), 0)
-VSELECT11 select11 0 0
-BJOIN11 xq.xc11.outa xq.xc11.outb i = v(select11) * (1 - v(release)) * (v(xq.xc11.outa) - v(xq.xc11.outb))
+VSELECT11 select11_source 0 0
+RSELECT11 select11_source select11 1
+BJOIN11 join11 0 v = v(select11) * (1 - v(release))
+SJOIN11 xq.xc11.outa xq.xc11.outb join11 0 bench_join
 BPUSH11 xq.xc11.outa 0 i = v(select11) * v(release) * 1e-5 * max(tanh(v(xq.xc11.outa) / 0.1), 0)
-VSELECT12 select12 0 0
-BJOIN12 xq.xc12.outa xq.xc12.outb i = v(select12) * (1 - v(release)) * (v(xq.xc12.outa) - v(xq.xc12.outb))
+VSELECT12 select12_source 0 0
+RSELECT12 select12_source select12 1
+BJOIN12 join12 0 v = v(select12) * (1 - v(release))
+SJOIN12 xq.xc12.outa xq.xc12.outb join12 0 bench_join
 BPUSH12 xq.xc12.outa 0 i = v(select12) * v(release) * 1e-5 * max(tanh(v(xq.xc12.outa) / 0.1), 0)
-VSELECT13 select13 0 0
-BJOIN13 xq.xc13.outa xq.xc13.outb i = v(select13) * (1 - v(release)) * (v(xq.xc13.outa) - v(xq.xc13.outb))
+VSELECT13 select13_source 0 0
+RSELECT13 select13_source select13 1
+BJOIN13 join13 0 v = v(select13) * (1 - v(release))
+SJOIN13 xq.xc13.outa xq.xc13.outb join13 0 bench_join
 BPUSH13 xq.xc13.outa 0 i = v(select13) * v(release) * 1e-5 * max(tanh(v(xq.xc13.outa) / 0.1), 0)
-VSELECT14 select14 0 0
-BJOIN14 xq.xc14.outa xq.xc14.outb i = v(select14) * (1 - v(release)) * (v(xq.xc14.outa) - v(xq.xc14.outb))
+VSELECT14 select14_source 0 0
+RSELECT14 select14_source select14 1
+BJOIN14 join14 0 v = v(select14) * (1 - v(release))
+SJOIN14 xq.xc14.outa xq.xc14.outb join14 0 bench_join
 BPUSH14 xq.xc14.outa 0 i = v(select14) * v(release) * 1e-5 * max(tanh(v(xq.xc14.outa) / 0.1), 0)
-VSELECT15 select15 0 0
-BJOIN15 xq.xc15.outa xq.xc15.outb i = v(select15) * (1 - v(release)) * (v(xq.xc15.outa) - v(xq.xc15.outb))
+VSELECT15 select15_source 0 0
+RSELECT15 select15_source select15 1
+BJOIN15 join15 0 v = v(select15) * (1 - v(release))
+SJOIN15 xq.xc15.outa xq.xc15.outb join15 0 bench_join
 BPUSH15 xq.xc15.outa 0 i = v(select15) * v(release) * 1e-5 * max(tanh(v(xq.xc15.outa) / 0.1), 0)
 
 * release timing for the bench stimuli
@@ -147,15 +181,16 @@ BWORD wordline 0 v = v(word0) * v(xq.xrom.wl0) + v(word1) * v(xq.xrom.wl1) + v(w
 + + v(word6) * v(xq.xrom.wl6) + v(word7) * v(xq.xrom.wl7) + v(word8) * v(xq.xrom.wl8)
 + + v(word9) * v(xq.xrom.wl9) + v(word10) * v(xq.xrom.wl10) + v(word11) * v(xq.xrom.wl11)
 + + v(word12) * v(xq.xrom.wl12) + v(word13) * v(xq.xrom.wl13) + v(word14) * v(xq.xrom.wl14)
-BRELEASE release 0 v = v(early) * v(timer)
+BRELEASE release_source 0 v = v(early) * v(timer)
 + + (1 - v(early)) * 0.5 * (1 + tanh((v(wordline) - 0.5 * v(vdd)) / 0.05))
+RRELEASE release_source release 1
 
 XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + d0 d1 d2 d3 sutel_quantizer
 
-* Sparse solver: under KLU the operating point of each run needed true gmin stepping at
-* fs_hot and ss_hot, and the bench ran ten times longer.
-.option reltol=1e-3 trtol=1
+* Plain Newton iteration seldom finds the operating point with CLK low (only at fs_hot),
+* so each run goes straight to gmin stepping, in steps of 3.
+.option reltol=1e-3 trtol=1 klu noopiter gminfactor=3
 .save v(vdd) v(d0) v(d1) v(d2) v(d3) v(xq.xrom.eval) v(release)
 + v(xq.xrom.x0) v(xq.xrom.x1) v(xq.xrom.x2) v(xq.xrom.x3) v(xq.xrom.x4) v(xq.xrom.x5) v(xq.xrom.x6) v(xq.xrom.x7)
 + v(xq.xrom.x8) v(xq.xrom.x9) v(xq.xrom.x10) v(xq.xrom.x11) v(xq.xrom.x12) v(xq.xrom.x13) v(xq.xrom.x14) v(xq.xrom.x15)
@@ -253,7 +288,7 @@ while run_index lt run_count
 
       * tie, hold and push the changing comparator
       alter rtap$changing = 1e12
-      alter rtie$changing = 1e-3
+      alter rtie$changing = 1
       alter vselect$changing dc = 1
       if delayed eq 1
         set push = delayed

@@ -10,7 +10,9 @@ VIN in_source 0 1.1
 RIN in_source in 500
 
 * taps through a ladder-like source, each with its own tap capacitor
-* RTIE joins a comparator's isolated IN and REF nodes while that comparator is tied.
+* RTIE joins a comparator's isolated IN and REF nodes while that comparator is tied. The tie
+* must stay at 1 mOhm, because the free comparator amplifies the kick current's drop across
+* it: a 1 Ohm tie put 23 mV of split at EVAL start at ff_cold and lost the late case.
 VTAP1 tap1_source 0 1.1
 RTAP1 tap1_source tap1 2.5k
 XDC1 tap1 0 sutel_ladder_decap
@@ -77,22 +79,19 @@ RTIE15 xq.ref15 xq.in15 1e12
 INUDGE xq.xc8.outa 0 pwl(0 0 1u 0)
 
 * bench stimulus on the outputs of comparators 1, 8 and 15, not part of the quantizer
-* BHOLD joins OUTA and OUTB through 1 Ohm while v(hold) is 1, which holds the comparator at
-* its mid level through EVAL.
-VHOLD1 hold1 0 0
-BHOLD1 xq.xc1.outa xq.xc1.outb i = v(hold1) * (v(xq.xc1.outa) - v(xq.xc1.outb))
-VHOLD8 hold8 0 0
-BHOLD8 xq.xc8.outa xq.xc8.outb i = v(hold8) * (v(xq.xc8.outa) - v(xq.xc8.outb))
-VHOLD15 hold15 0 0
-BHOLD15 xq.xc15.outa xq.xc15.outb i = v(hold15) * (v(xq.xc15.outa) - v(xq.xc15.outb))
+* RHOLD is altered to 1 Ohm to join OUTA and OUTB, which holds the comparator at its mid
+* level through EVAL. A B source switched by a voltage-source node made KLU lose the
+* operating point, so the join is a plain resistor.
+RHOLD1 xq.xc1.outa xq.xc1.outb 1e12
+RHOLD8 xq.xc8.outa xq.xc8.outb 1e12
+RHOLD15 xq.xc15.outa xq.xc15.outb 1e12
 
 XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + d0 d1 d2 d3 sutel_quantizer
 
-* Sparse solver: under KLU the operating point of a tied run at ff_cold failed gmin and
-* source stepping and fell back to a transient operating point, which can leave a latch
-* metastable.
-.option reltol=1e-3 trtol=1
+* Plain Newton iteration seldom finds the operating point with CLK low (only at fs_hot),
+* so each run goes straight to gmin stepping, in steps of 3.
+.option reltol=1e-3 trtol=1 klu noopiter gminfactor=3
 .save v(vdd) v(d0) v(d1) v(d2) v(d3) v(xq.xrom.eval)
 + v(xq.xrom.x0) v(xq.xrom.x1) v(xq.xrom.x2) v(xq.xrom.x3)
 + v(xq.xrom.x4) v(xq.xrom.x5) v(xq.xrom.x6) v(xq.xrom.x7)
@@ -133,7 +132,7 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     if $tied eq 20
       let k = 15
     end
-    alter vhold$&k dc = 1
+    alter rhold$&k = 1
   else
     if $tied gt 15
       let k = 8
@@ -247,7 +246,7 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     echo "held comparator $&k: code error $&worst LSB, $&lines lines"
     echo "held_lines = $&lines"
     echo "held_error_lsb = $&worst"
-    alter vhold$&k dc = 0
+    alter rhold$&k = 1e12
   end
   if $tied gt 15
     if $tied lt 18

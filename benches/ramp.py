@@ -31,12 +31,12 @@ def deck(steps):
 .option reltol=1e-3 trtol=1 klu
 .save
 {saved}
-.tran 1n {stop_us:.2f}u 0 20n
+.tran 1n {stop_us:.2f}u 0 50n
 
 .control
 set filetype=binary
 run
-rusage totcputime
+rusage time traniter tranpoints
 write ramp.raw
 .endc
 """
