@@ -6,7 +6,8 @@ specification, the plan and the locked limits. A second reading of the plan adde
 four cases (10 to 13), and a reading of the first cut's netlists and benches, with
 short quantizer runs, added seven more (14 to 20). A reading of the built channel, with its
 netlists, benches, configurations, model and documents, added seven more (21 to 27), some of
-them checked by runs. Each finding below was worked as a concrete failing case. The last
+them checked by runs, and a reading of the mended channel with sndr runs at every corner
+added eight more (28 to 35). Each finding below was worked as a concrete failing case. The last
 column names the bench, row or run that now covers it.
 
 .. list-table::
@@ -258,3 +259,86 @@ column names the bench, row or run that now covers it.
        .noise). The ramp bench gives the model agreement from its own ramp, the agreement
        bench is gone, and the gating fault is aimed at the drawn ROM's own bench.
      - CI wall time of each run, recorded in the design notes
+   * - 28
+     - The mismatch agreement reads each transition on the ramp's 1/8 LSB grid, so it fails
+       only when a transition is three steps (9.4 mV at the ladder) off, against thresholds
+       that spread by 2.3 mV (comparators) and 3.5 mV (front end) sigma. It cannot tell a
+       sample's thresholds from none. The threshold deck also bisected every comparator
+       with IN at mid-scale, where offset bench copies at taps 1, 8 and 15 of one sample
+       gave -2.334, -2.568 and -2.803 mV.
+     - serious
+     - The threshold deck feeds each comparator's isolation branch from its own source at
+       its own tap's level, in a copy of the quantizer made from its netlist text with every
+       instance in its order, so the draws stay the channel's. The transistor sine check
+       runs two mismatch samples at tt and two at ss_hot beside the nominal runs, each
+       against the model of that sample, and the documents say that the ramp's agreement
+       resolves 1/8 LSB.
+     - rows model_agreement and model_agreement_mismatch; ``make sine-check``
+   * - 29
+     - The SNDR yield ran at tt and fs_hot only. At ss_hot the sndr bench over 30 samples
+       gave 23.513 dB at worst (sample 15, comparator 1 at -8.6 mV and comparator 15 at
+       +6.7 mV), 0.51 dB over the limit, while the datasheet named sf_cold the worst corner.
+     - serious
+     - ``make sndr-yield`` runs every corner, and ``make sndr-loss`` breaks a sample's loss
+       down by removing each error in turn from its model. With the model mended (30 to 32
+       below) every sample of every corner gave at least 24 dB, ss_hot sample 15 lowest at
+       24.142 dB, with its comparator offsets worth 1.78 dB of its loss.
+     - ``make sndr-yield`` and ``make sndr-loss`` (sweeps/sndr_yield.md, sweeps/sndr_loss.md);
+       row sndr
+   * - 30
+     - The model's front end was one pole at the measured -3 dB frequency, which gave -0.26,
+       -0.49 and -0.41 dB at 450 kHz at tt, ss_hot and sf_cold where the AC run measured
+       -0.11, -0.29 and -0.19 dB, so the model's sine was 1.7 to 2.5 % smaller.
+     - minor
+     - The block run reads the amplitude at 450 kHz from the same AC response as the phase,
+       and the model's front end is a two-pole loop whose f0 and Q meet both.
+     - sndr and ramp benches (the model's figures); ``make sine-check``
+   * - 31
+     - The channel benches held INN at 25 mV plus the shunt current through 1 Ohm, so the
+       input common mode was 55 mV at mid-scale and 85 mV at full scale, over the 0 to 50 mV
+       range, while their comments said 25 mV.
+     - minor
+     - The bench shunt is two halves centred on 25 mV with the current from INN to INP, so
+       the common mode is 25 mV at every code. The common-mode deck still converts at 0 and
+       50 mV.
+     - channel benches; common-mode deck (``make crossings``)
+   * - 32
+     - The meta and late benches tied the changing comparator through 1 mOhm beside a
+       1 TOhm tap resistor, fifteen decades on one node, and KLU lost their operating
+       points, so both kept the slower Sparse solver.
+     - minor
+     - The cause was the benches' behavioural sources, whose currents read nodes that
+       voltage sources set directly. The hold is a resistor and the late join a switch,
+       both benches run under KLU straight into gmin stepping, and the late tie is 1 Ohm.
+       The meta tie stays at 1 mOhm, because at 1 Ohm the free comparator amplified the
+       kick current's drop and the split at EVAL start reached 27 mV at ff_cold.
+     - rows meta_* and late_* at every corner; fault ``rom_interlocks_shorted``
+   * - 33
+     - frontend_offset_sigma bounds the spread of the front end's offset, and its mean
+       (-2.71 mV at fs_hot) adds to one end of the scale unseen.
+     - minor
+     - The datasheet gives the mean beside the sigma at every corner, and the SNDR yield
+       carries the sum.
+     - row frontend_offset_sigma; datasheet
+   * - 34
+     - The OTA's tail (m=4), its second stage's source (m=28) and the bias mirror (m=8)
+       each drew one device's mismatch for all their copies, because the kit scales its
+       draw by mult and not by m, which overstates the spread of the currents they set.
+       The comment on the lead capacitors gave R1 C_in = R2 C_f, where they are about 48
+       and 70 ns.
+     - minor
+     - Every multiplied device carries mult equal to m, so its one draw has the sigma of
+       its whole area. The comment gives both time constants and the lead that their
+       difference makes.
+     - row frontend_offset_sigma; sndr yield
+   * - 35
+     - CI ended on the two mismatch ramps, which signoff queued after every run of the
+       specification's rows. They started at 1249 s of a 2000 s row phase, and the runs
+       cost about 13,000 s of CPU, five minutes inside CI's two hours on two cores.
+     - serious
+     - The mismatch ramps run in a configuration of their own, in a lane of two cores beside
+       the channel's, with the drawn cells after them. Meta and late run under KLU, and the
+       gain-five fault reads a short gain row. CI took 1745 s on 8 cores with 11,936 s of
+       CPU, so the CPU aim of 9,000 s is still open.
+     - CI's wall time and CPU, printed by .ci/run and recorded in the design notes
+

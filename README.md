@@ -25,39 +25,41 @@ code k covers inputs from k to k + 1 LSB.
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of commit a93918d
-on 2026-12-23 (2539 s, 42 min 19 s, on 8 cores), at the five locked corners. The ROM and the
+Every figure below comes from one whole `bash .ci/run` on a clean clone of commit 9539d32
+on 2026-12-24 (1745 s, 29 min 5 s, on 8 cores), at the five locked corners. The ROM and the
 output latches are simulated from their extracted layout (capacitance only) in every bench,
 and the comparators, ladder and front end from their schematics with estimated wire loads.
 The sndr row comes from the channel model, built by its bench from block runs of the same
 corner and mismatch sample, and the model agreement compares that model with the ramp
-bench's own transistor ramp. The datasheet (doc/datasheet.md) gives the figures in full.
+bench's own transistor ramp. Both ramps are read on the ramp's 1/8 LSB steps, so the
+agreement resolves 1/8 LSB. The datasheet (doc/datasheet.md) gives the figures in full.
 
 | Row | Limit | tt | Worst of five corners |
 |---|---|---|---|
 | ramp_codes: distinct codes of the -5 % to +105 % ramp (142 steps) | at least 16 | 16 | 16 |
 | ramp_monotonic: steps where the code falls | 0 | 0 | 0 |
-| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (ss_hot, fs_hot, sf_cold) |
+| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (ss_hot, fs_hot, some at sf_cold) |
 | bubble_lines: lines selected, 16 codes and 40 bubble patterns | exactly 1 | 1 | 1 |
 | bubble_error: code against the count of ones | at most 1 LSB | 1 LSB | 1 LSB |
 | meta_error: one comparator tied, others beside its threshold | at most 1 LSB | 0 | 0 |
 | meta_lines | exactly 1 | 1 | 1 |
-| meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.012 mV | 3.56 mV (fs_hot) |
+| meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.016 mV | 3.57 mV (fs_hot) |
 | phase_margin, CLK low and high | at least 55 deg | 71.2 deg | 64.4 deg (ff_cold) |
 | bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
 | offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.25 mV | 2.52 mV (ss_hot) |
-| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 75.6 uW | tt only |
-| sndr at 450.9 kHz, three fixed-seed mismatch samples (model, comparator noise an estimate from .noise) | at least 23 dB | 24.79 dB | 24.42 dB (sf_cold, sample 1) |
-| model_agreement on the fifteen transitions | at most 0.3 LSB | 0 | 0.125 LSB (ss_hot, sf_cold, fs_hot) |
+| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 75.7 uW | tt only |
+| sndr at 450.9 kHz, three fixed-seed mismatch samples (model, comparator noise an estimate from .noise) | at least 23 dB | 24.78 dB | 24.49 dB (fs_hot, sample 1) |
+| model_agreement on the fifteen transitions | at most 0.3 LSB | 0 | 0.125 LSB (ss_hot, sf_cold) |
 
 The project adds rows of its own, all met at every corner in the same run:
 
 | Row | Limit | tt | Worst of five corners |
 |---|---|---|---|
-| frontend_offset_sigma: OUT - VREF - 4 (INP - INN) at mid-scale, 30 samples (schematic) | at most 4.5 mV | 3.48 mV | 3.65 mV (sf_cold) |
-| model_agreement_mismatch: the agreement on two fixed-seed samples at tt | at most 0.3 LSB | 0 and 0.125 LSB | tt only |
+| frontend_offset_sigma: OUT - VREF - 4 (INP - INN) at mid-scale, 30 samples (schematic) | at most 4.5 mV | 3.50 mV | 3.66 mV (sf_cold) |
+| frontend_gain: the front end's gain as the model takes it from its block run | 3.96 to 4.04 | 3.9997 | 4.0051 (fs_hot) |
+| model_agreement_mismatch: the agreement on two fixed-seed samples at tt | at most 0.3 LSB | 0.125 and 0.125 LSB | tt only |
 | ramp_hold, bubble_hold: the three readings of D disagree | 0 conversions | 0 | 0 |
-| ramp_kick: differential kick near threshold | at most 0.1 LSB | 0.045 LSB | 0.076 LSB (ff_cold) |
+| ramp_kick: differential kick near threshold | at most 0.1 LSB | 0.044 LSB | 0.076 LSB (ff_cold) |
 | meta_late_resolved, meta_late_lines, meta_late_error | 1 case, 1 line, at most 1 LSB | 1, 1, 0 | 1, 1, 0 |
 | meta_held_lines, meta_held_error: comparators 1, 8, 15 held at mid level | 1 line, at most 1 LSB | 1, 0 | 1, 0 |
 | meta_t_falls, late_t_falls: T falling through mid-rail inside EVAL | 0 | 0 | 0 |
@@ -66,36 +68,39 @@ The project adds rows of its own, all met at every corner in the same run:
 | rom_code_errors, rom_lines: drawn ROM and latches alone, 16 codes and 7 bubble patterns | 0 readings, 1 line | 0, 1 | 0, 1 |
 | latch_errors: drawn latch alone, written and held | 0 readings | 0 | 0 |
 
-Both configurations end in SIGNOFF PASS in that run: signoff/sutel.toml (32 of 32 rows,
-2 of 2 planted faults) and signoff/sutel_rom.toml (DRC, LVS, extraction, its 4 rows and
-its 2 planted faults). signoff/pending holds one project row, ci_wall_time, for the
-CI wall time below, which no signoff check reads.
+All three configurations end in SIGNOFF PASS in that run: signoff/sutel.toml (32 of 32
+rows, 2 of 2 planted faults), signoff/sutel_agreement.toml (the mismatch agreement) and
+signoff/sutel_rom.toml (DRC, LVS, extraction, its 4 rows and its 2 planted faults).
 
-The run took 42 min 19 s, past the 30-minute aim. The rows of signoff/sutel.toml took
-2096 s, its faults 255 s and signoff/sutel_rom.toml about 2.5 minutes. The ramp bench is
-the longest, at 14 to 19 minutes a run with eight runs at once, and its two mismatch
-samples start only after every run of the locked rows, so they end the rows. The design
-notes give the cost of each change.
+The run took 29 min 5 s, inside the 30-minute aim, and its sign-off's runs took 11,936 s of
+CPU, over the aim of 9,000 s that would let a 2-core machine finish CI in about 80 minutes.
+signoff/pending holds that figure as the project row ci_cpu, which no signoff check reads.
+On eight cores `make signoff` runs the two mismatch ramps and then the drawn cells in a lane
+of two cores beside the channel's configuration, so that the longest runs start at once.
+The seven ramp runs hold over half of the CPU. The design notes give the cost of each
+bench and each change.
 
-Over 30 fixed-seed mismatch samples (`make sndr-yield` on the tree of commit 945893d,
-model), every sample met the specification's 23 dB: 24.698 to 25.813 dB at tt (median
-25.410 dB) and 24.644 to 25.648 dB at fs_hot (median 25.215 dB). At sf_cold, the corner with the lowest SNDR in the CI run, the same 30 samples gave 24.248 to 25.677 dB (median 24.998 dB, `signoff sim` of the sndr bench on commit fe89e42, model). sweeps/sndr_yield.md
-holds the table.
+Over 30 fixed-seed mismatch samples at every corner (`make sndr-yield` on commit 6f32ef0,
+model, sweeps/sndr_yield.md) every sample gave at least 24 dB. ss_hot has the least margin,
+24.142 to 25.736 dB (median 25.166 dB), and its lowest sample loses most to its
+comparators' offsets (`make sndr-loss`, sweeps/sndr_loss.md).
 
 The drawn cells have zero DRC errors in KLayout's deck and Magic's full rules and match
 their schematics in LVS: sutel_rom 341 devices in 42.5 x 155.2 um, sutel_latch 14 devices
 in 10.3 x 7.9 um.
 
-The planted interlock fault was caught at every corner, the gain-five fault by the sndr row
-through the model, the gating fault by the drawn ROM's own bench, and the bit-line contact
-fault by LVS. The crossings of the specification's ranges (crossings/RESULTS.md, every row
-met), the reference impedance and the full sweep of the 68 late changes are run outside CI;
-their results are in doc/design_notes.md.
+The planted interlock fault was caught at every corner, the gain-five fault by the
+frontend_gain row, which reads the gain that the model takes, the gating fault by the
+drawn ROM's own bench, and the bit-line contact fault by LVS. The crossings of the
+specification's ranges (crossings/RESULTS.md, every row met, run before the bench shunt
+was centred), the reference impedance and the full sweep of the 68 late changes are run
+outside CI. Their results are in doc/design_notes.md.
 
-A short transistor run at 450 kHz (`make sine-check` on the tree of commit 945893d,
-outside CI, 64 conversions of a 453.1 kHz full-scale sine, schematic with the ROM and
-latches extracted, no mismatch) gave 26.09 dB at tt and 25.87 dB at ss_hot, against 26.14
-and 25.78 dB from the model at the same sample instants, with no code more than 1 apart.
+A transistor run at 450 kHz (`make sine-check` on commit 6f32ef0, outside CI, 64 conversions
+of a 453.1 kHz full-scale sine, schematic with the ROM and latches extracted) at tt and
+ss_hot, nominal and with two mismatch samples each, came within -0.13 to +0.33 dB of the
+model of the same sample at the same instants, with no code more than 1 apart. On 64
+conversions one code moved by 1 changes the SNDR by 0.6 to 0.8 dB.
 
 ## The bubble-tolerant encoder
 
@@ -125,14 +130,16 @@ comparator decisions (sutel/model.py; the sine rows are from the CI run above):
 | | NAND and binary ROM | 40 of 56 | 8 LSB | |
 | one comparator held at its mid level, each of 15 | SUTEL | 0 of 15 | 0 | |
 | | NAND and binary ROM | 15 of 15 | 7 LSB | |
-| model's 450.9 kHz sine, sf_cold sample 1 (4096 conversions) | SUTEL | 0 | 1 LSB | 24.42 dB |
-| | NAND and binary ROM | 0 | 0 | 24.41 dB |
+| model's 450.9 kHz sine, fs_hot sample 1, the lowest (4096 conversions) | SUTEL | 0 | 0 | 24.485 dB |
+| | NAND and binary ROM | 0 | 0 | 24.485 dB |
+| model's 450.9 kHz sine, sf_cold sample 1 (4096 conversions) | SUTEL | 0 | 1 LSB | 24.676 dB |
+| | NAND and binary ROM | 0 | 0 | 24.677 dB |
 
 On the sine the NAND encoder is as good as SUTEL. The comparators' offsets are far smaller
-than the 25 mV between taps, so the model's conversions make no bubble. In that sample six
-decisions came too late to cut the line below (their TB fell after its select node), and
-SUTEL kept the earlier reading, 1 LSB from the final count of ones that the NAND encoder
-reads. SUTEL's gating pays off for the
+than the 25 mV between taps, so the model's conversions make no bubble. Only at sf_cold,
+where regeneration is slowest, did 6 to 7 decisions a sample come too late to cut the line
+below (their TB fell after its select node), and SUTEL kept the earlier reading, 1 LSB from
+the final count of ones that the NAND encoder reads. SUTEL's gating pays off for the
 bubble patterns and a comparator held at its mid level.
 
 ## Layout
@@ -215,7 +222,8 @@ short bench for each.
 | offset | one comparator with its isolation on IN and REF and the ladder, trip point by bisection | offset_mv |
 | frontend_offset | difference amplifier with the input wire, fifteen isolation branches and the ladder, at mid-scale | offset_mv, OUT - VREF - 4 (INP - INN) |
 | power | channel at mid-scale over 10 conversions | total_uw |
-| sndr (command) | block runs of this corner and mismatch sample (front end and ladder, the fifteen thresholds bisected together in the quantizer, one comparator's timing and noise), then the model's 4096 conversions of a 450.9 kHz full-scale sine | sndr_db, the block figures, and both encoders' lines and code errors |
+| sndr (command) | block runs of this corner and mismatch sample (front end and ladder, the fifteen thresholds bisected together in the quantizer with each comparator's IN at its own tap, one comparator's timing and noise), then the model's 4096 conversions of a 450.9 kHz full-scale sine | sndr_db, the block figures, and both encoders' lines and code errors |
+| frontend_gain (command) | the front end's block run alone, loaded by the ladder and quantizer | gain, gain_error_pct, output_at_zero_mv, offset_at_zero_mv |
 | rom (drawn cells) | ROM and four latches, T and TB through inverters, 16 codes and 7 bubble patterns | rom_code_errors, rom_lines |
 | latch (drawn cells) | one latch written and held | latch_errors |
 
@@ -227,7 +235,7 @@ rebuilding the layout with `make layout` where the layout changes:
 | tests/faults/rom_gating_reference.patch | the T(L-1) device of every parallel pair removed, the reference ROM's gating, in the netlist and the layout | rom_lines, in signoff/sutel_rom.toml |
 | tests/faults/rom_interlocks_shorted.patch | the three downward interlocks of every line shorted, in the netlist and the layout | late_lines |
 | tests/faults/rom_bitline_contact.patch | one bit device's contact to its bit line left out of the layout | lvs |
-| tests/faults/gain_five.patch | R2 drawn as five units on both sides, a gain of 5 | sndr, through the model |
+| tests/faults/gain_five.patch | R2 drawn as five units on both sides, a gain of 5 | frontend_gain, the gain that the model takes from its block run |
 
 ## Blocks
 

@@ -68,7 +68,7 @@ references, and for CLK.
 
 ## Characteristics
 
-Every figure below comes from the CI run of commit a93918d at the five locked corners: tt;
+Every figure below comes from the CI run of commit 9539d32 at the five locked corners: tt;
 ss at 1.7 V and 105 C; ff at 1.9 V and -40 C; sf at 1.7 V and -40 C; fs at 1.9 V and
 105 C. Min and max are over those corners, and typical is tt. "Transistors" means the
 comparators, ladder and front end from their schematics with estimated wire loads and the
@@ -82,24 +82,26 @@ block runs of the same corner.
 | LSB at the input | | 6.25 | | mV | |
 | Codes on a -5 % to +105 % ramp | 16 | 16 | 16 | codes | ramp, transistors |
 | Code reversals on that ramp | 0 | 0 | 0 | steps | ramp, transistors |
-| Transition level k against k LSB, read on 1/8 LSB steps | +0.0125 | +0.0125 | +0.1375 (ss_hot, sf_cold, fs_hot) | LSB | ramp, transistors |
+| Transition level k against k LSB, read on 1/8 LSB steps | +0.0125 | +0.0125 | +0.1375 (ss_hot, fs_hot, some at sf_cold) | LSB | ramp, transistors |
 | DNL, read on 1/8 LSB steps | -0.125 (sf_cold) | 0 | +0.125 (sf_cold) | LSB | ramp, transistors |
 | Comparator offset sigma at the ladder node, 30 samples | 2.12 (ff_cold) | 2.25 | 2.52 (ss_hot) | mV | offset, transistors |
-| Amplifier output offset sigma at mid-scale, 30 samples | 3.29 (fs_hot) | 3.48 | 3.65 (sf_cold) | mV | frontend_offset, schematic |
+| Amplifier output offset sigma at mid-scale, 30 samples | 3.29 (fs_hot) | 3.50 | 3.66 (sf_cold) | mV | frontend_offset, schematic |
+| Amplifier output offset mean at mid-scale, 30 samples | -3.12 (fs_hot) | -1.12 | -0.60 (sf_cold) | mV | frontend_offset, schematic |
 | Comparator input noise, estimate from .noise | 0.57 (fs_hot) | 0.67 | 1.11 (sf_cold) | mV rms | ramp block runs, transistors |
-| SNDR, 450.9 kHz full-scale sine, 3 samples | 24.42 (sf_cold) | 24.79 to 25.44 | 25.65 (ff_cold) | dB | sndr, model |
-| Model against transistors, 15 transitions | 0 | 0 | 0.125 (ss_hot) | LSB | ramp, model and transistors |
-| Amplifier gain | 4.000 (sf_cold) | 4.000 | 4.009 (fs_hot) | V/V | ramp block runs, transistors |
-| Amplifier closed-loop bandwidth | 1.31 (ss_hot) | 1.82 | 2.65 (ff_cold) | MHz | ramp block runs, transistors |
+| SNDR, 450.9 kHz full-scale sine, 3 samples | 24.49 (fs_hot) | 24.78 to 25.54 | 25.61 (sf_cold) | dB | sndr, model |
+| Model against transistors, 15 transitions, read on 1/8 LSB steps | 0 | 0 | 0.125 (ss_hot, sf_cold) | LSB | ramp, model and transistors |
+| Amplifier gain | 3.999 (sf_cold) | 4.000 | 4.005 (fs_hot) | V/V | frontend_gain, transistors |
+| Amplifier response at 450 kHz against DC | -0.28 (ss_hot) | -0.10 | -0.01 (ff_cold) | dB | ramp block runs, transistors |
+| Amplifier closed-loop bandwidth | 1.32 (ss_hot) | 1.83 | 2.66 (ff_cold) | MHz | ramp block runs, transistors |
 | Amplifier slew at OUT, rising | 0.98 (sf_cold) | 1.46 | 2.19 (fs_hot) | V/us | ramp block runs, transistors |
 | Amplifier slew at OUT, falling | 1.67 (ss_hot) | 2.09 | 2.71 (ff_cold) | V/us | ramp block runs, transistors |
 | Loop phase margin, CLK high and low | 64.4 (ff_cold) | 71.2 | 76.9 (ss_hot) | deg | stb, schematic |
 | Bias current after a 10 us supply ramp | 0.67 (sf_cold) | 0.94 | 1.35 (fs_hot) | uA | startup, schematic |
-| Differential kick near threshold | 0.037 (ss_hot) | 0.045 | 0.076 (ff_cold) | LSB | ramp, transistors |
+| Differential kick near threshold | 0.036 (ss_hot) | 0.044 | 0.076 (ff_cold) | LSB | ramp, transistors |
 | Comparator decision at 1 mV (T rising), after CLK | 0.87 (ff_cold) | 1.14 | 1.48 (ss_hot) | ns | ramp block runs, transistors |
 | EVAL start after CLK | 0.86 (ff_cold) | 1.09 | 1.42 (ss_hot) | ns | ramp block runs, transistors |
 | Sampling skew, comparator 15 against 1 | -63 (ff_cold) | -62 | -31 (sf_cold) | ps | ramp block runs, transistors |
-| Supply power at mid-scale, ladder included | | 75.6 | | uW | power, transistors, tt only |
+| Supply power at mid-scale, ladder included | | 75.7 | | uW | power, transistors, tt only |
 
 The amplifier's slew is the steepest change over 100 ns after a full-scale step. A
 450 kHz full-scale input needs 0.57 V/us at OUT.
@@ -119,7 +121,8 @@ The table gives the earliest and latest change of any D bit after the CLK rise, 
 | fs_hot | 10.2 ns | 10.5 ns |
 
 These come from the ramp bench's records in the CI run of commit a93918d (schematic,
-with the ROM and latches extracted), read by doc/plots.py.
+with the ROM and latches extracted), read by doc/plots.py, and were not read again from
+the run of commit 9539d32.
 
 Read D at least 30 ns after the CLK rise and before the next rise plus 5 ns. The ramp and
 bubble benches read D at those two instants and just before CLK falls, and the three
@@ -160,7 +163,7 @@ detector (line L for t(L) . /t(L+1)) feeding a binary ROM whose bit lines read t
 the selected words, so that lines 10 and 13 together read as 8. A comparator left at its
 mid level is read as one by its own gate and as zero by the gate below. The pattern rows
 come from the encoders' logic alone (sutel/model.py), and the sine rows from the model's
-comparators in the sndr bench of the CI run of commit a93918d, at sf_cold, mismatch sample 1 (the lowest SNDR of the fifteen sndr runs),
+comparators in the sndr bench of the CI run of commit 9539d32, at sf_cold, mismatch sample 1 (the sample with late decisions),
 with bubbles from offset, noise, skew and late decisions.
 
 | Codes | Encoder | Conversions with other than one line | Largest code error | SNDR |
@@ -169,10 +172,10 @@ with bubbles from offset, noise, skew and late decisions.
 | | NAND and binary ROM | 40 of 56 | 8 LSB | |
 | one comparator held at its mid level, each of 15 | SUTEL | 0 of 15 | 0 | |
 | | NAND and binary ROM | 15 of 15 | 7 LSB | |
-| model's 450.9 kHz sine, 4096 conversions, sf_cold sample 1 | SUTEL | 0 of 4096 | 1 LSB | 24.42 dB |
-| | NAND and binary ROM | 0 of 4096 | 0 | 24.41 dB |
-| the same, every corner and sample (15 runs) | SUTEL | 0 | 1 LSB | 24.42 to 25.65 dB |
-| | NAND and binary ROM | 0 | 0 | 24.41 to 25.65 dB |
+| model's 450.9 kHz sine, 4096 conversions, sf_cold sample 1 | SUTEL | 0 of 4096 | 1 LSB | 24.676 dB |
+| | NAND and binary ROM | 0 of 4096 | 0 | 24.677 dB |
+| the same, every corner and sample (15 runs) | SUTEL | 0 | 1 LSB | 24.485 to 25.610 dB |
+| | NAND and binary ROM | 0 | 0 | 24.485 to 25.608 dB |
 
 Every bubble pattern gives the NAND encoder two lines and an error of up to 8 LSB, and a
 held comparator an error of up to 7 LSB, where SUTEL stays within 1 LSB. On the sine the
@@ -180,7 +183,7 @@ NAND encoder is as good as SUTEL: the comparators' offsets are far smaller than 
 between taps, so the model's conversions make no bubble. A decision whose TB falls after
 the select node of the line below has fallen is late, and SUTEL then reads the earlier
 pattern, 1 LSB from the final count of ones that the NAND encoder reads. Late decisions
-are rare: none in 4096 conversions at four corners, and 6 to 10 at sf_cold, where
+are rare: none in 4096 conversions at four corners, and 6 to 7 at sf_cold, where
 regeneration is slowest.
 
 ## Power
@@ -188,7 +191,8 @@ regeneration is slowest.
 Supply power is 75.6 uW at tt at mid-scale, ladder included, against the specification's
 200 uW (stretch 100 uW). It is the time average over ten whole clock periods of the power
 that the VDD, VREF, VREFH and CLK sources deliver (power bench, the CI run of commit a93918d, schematic with
-the ROM and latches extracted).
+the ROM and latches extracted). The CI run of commit 9539d32, with the bench shunt centred on
+25 mV, gave 75.7 uW, and the split below is from the earlier run.
 
 | Part | Power at tt | How it is found |
 |---|---|---|
@@ -205,7 +209,19 @@ fs_hot (startup bench).
 
 The comparator offset at the ladder node, untrimmed, has a sigma of 2.25 mV at tt and
 2.52 mV at ss_hot, the worst corner, over 30 fixed-seed mismatch samples (offset bench in
-the CI run of commit a93918d, schematic). The specification allows 5 mV, and 3 mV is its stretch goal.
+the CI run of commit 9539d32, schematic). The specification allows 5 mV, and 3 mV is its stretch goal.
+
+The amplifier's output offset at mid-scale (OUT - VREF - 4 (INP - INN), 30 samples,
+frontend_offset bench of the same run, schematic) has a mean as well as a spread, and the
+mean adds to one end of the scale in every sample. The SNDR yield below carries both.
+
+| Corner | Mean | Sigma |
+|---|---|---|
+| tt | -1.12 mV | 3.50 mV |
+| ss_hot | -1.95 mV | 3.48 mV |
+| ff_cold | -0.74 mV | 3.46 mV |
+| sf_cold | -0.60 mV | 3.66 mV |
+| fs_hot | -3.12 mV | 3.29 mV |
 
 SNDR comes from the model, with each mismatch sample's thresholds bisected in the
 quantizer on transistors, the front end's gain, offset, bandwidth, phase delay and slew
@@ -214,46 +230,67 @@ from a one-comparator run, all at the same corner and sample. The noise is an es
 from .noise at a static operating point, because ngspice has no periodic noise analysis.
 The model converts 4096 samples of a 450.9 kHz full-scale sine (1847 cycles). The
 specification asks for 23 dB at the worst corner, against 25.8 dB ideal. The table gives
-the sndr bench's figures in the CI run of commit a93918d (model).
+the sndr bench's figures in the CI run of commit 9539d32 (model).
 
 | Corner | Sample 1 | Sample 2 | Sample 3 |
 |---|---|---|---|
-| tt | 24.79 dB | 25.42 dB | 25.44 dB |
-| ss_hot | 24.49 dB | 24.62 dB | 24.85 dB |
-| ff_cold | 24.97 dB | 25.65 dB | 25.48 dB |
-| sf_cold | 24.42 dB | 24.90 dB | 25.28 dB |
-| fs_hot | 24.66 dB | 25.48 dB | 25.26 dB |
+| tt | 24.78 dB | 25.54 dB | 25.46 dB |
+| ss_hot | 24.54 dB | 25.07 dB | 25.35 dB |
+| ff_cold | 24.85 dB | 25.52 dB | 25.26 dB |
+| sf_cold | 24.68 dB | 25.39 dB | 25.61 dB |
+| fs_hot | 24.49 dB | 25.45 dB | 25.17 dB |
 
-Over 30 fixed-seed mismatch samples a corner (`make sndr-yield` on the tree of commit
-945893d, model, sweeps/sndr_yield.md), every sample met 23 dB: 24.698 to 25.813 dB at tt
-(median 25.410 dB) and 24.644 to 25.648 dB at fs_hot (median 25.215 dB). At sf_cold, the corner with the lowest SNDR in the CI run, the same 30 samples gave 24.248 to 25.677 dB (median 24.998 dB, `signoff sim` of the sndr bench on commit fe89e42, model). The lowest samples
-are those whose front end puts OUT several mV from nominal at zero input, so that the
-full-scale sine clips at one end of the scale. The front end's output offset has a sigma of
-3.3 to 3.7 mV over 30 samples at every corner (frontend_offset_sigma, schematic).
+Over 30 fixed-seed mismatch samples at every corner (`make sndr-yield` on commit 6f32ef0,
+model, sweeps/sndr_yield.md) every sample gave at least 24 dB:
+
+| Corner | Range | Median | At least 25 dB | Lowest sample |
+|---|---|---|---|---|
+| tt | 24.723 to 25.782 dB | 25.343 dB | 26 of 30 | 26 |
+| ss_hot | 24.142 to 25.736 dB | 25.166 dB | 22 of 30 | 15 |
+| ff_cold | 24.596 to 25.692 dB | 25.181 dB | 23 of 30 | 26 |
+| sf_cold | 24.657 to 25.769 dB | 25.320 dB | 26 of 30 | 15 |
+| fs_hot | 24.324 to 25.545 dB | 25.071 dB | 18 of 30 | 6 |
+
+ss_hot has the least margin. Its lowest sample, 15, loses most to its comparator offsets:
+the model with all fifteen offsets removed gains 1.78 dB, with comparator 15 at +9.2 mV
+alone worth 0.71 dB (`make sndr-loss`, sweeps/sndr_loss.md). The front end's response at
+450 kHz and the isolation RC on IN cost 0.57 and 0.40 dB there, mostly by shrinking the
+sine, and noise 0.05 dB. Note that a sine of exactly 16 LSB gives an ideal quantizer
+25.60 dB, not 25.8 dB, because its peaks dwell in the far halves of codes 0 and 15.
 
 The model and the transistors agree on all fifteen transition levels of the ramp. The ramp
 bench builds the model at each corner and compares its ramp with the bench's own
-transistor ramp of the whole channel (schematic, with the ROM and latches extracted), read
-on the same 1/8 LSB steps. In the CI run of commit a93918d the largest difference is 0 at tt and ff_cold and
-0.125 LSB (one step) at ss_hot, sf_cold and fs_hot, and 0 and 0.125 LSB on two mismatch
-samples at tt, against the specification's 0.3 LSB.
+transistor ramp of the whole channel (schematic, with the ROM and latches extracted). Both
+are read on the ramp's 1/8 LSB steps, so the agreement resolves 1/8 LSB (3.1 mV at the
+ladder) and cannot see a difference of thresholds much smaller than that. In the CI run of commit 9539d32 the largest
+difference is 0 at tt, ff_cold and fs_hot and 0.125 LSB (one step) at ss_hot and sf_cold,
+and 0.125 LSB on each of two mismatch samples at tt, against the specification's 0.3 LSB.
 
-A transistor check at 450 kHz (`make sine-check` on the tree of commit 945893d, outside
-CI) ran 64 conversions of a 453.1 kHz full-scale sine through the whole channel
-(schematic, with the ROM and latches extracted, no mismatch) at tt and ss_hot and compared them
-with the model at the same sample instants:
+A transistor check at 450 kHz (`make sine-check` on commit 6f32ef0, outside CI) ran 64
+conversions of a 453.1 kHz full-scale sine through the whole channel (schematic, with the
+ROM and latches extracted) at tt and ss_hot, nominal and with two mismatch samples each,
+and compared them with the model of the same corner and sample at the same instants:
 
-| Corner | SNDR, transistors | SNDR, model | Largest code difference |
+| Run | SNDR, transistors | SNDR, model | Codes that differ by 1 |
 |---|---|---|---|
-| tt | 26.09 dB | 26.14 dB | 1 (3 of 64 codes) |
-| ss_hot | 25.87 dB | 25.78 dB | 1 (6 of 64 codes) |
+| tt | 26.11 dB | 26.09 dB | 1 of 64 |
+| tt sample 1 | 24.83 dB | 25.00 dB | 2 of 64 |
+| tt sample 2 | 25.41 dB | 25.28 dB | 1 of 64 |
+| ss_hot | 25.72 dB | 26.05 dB | 6 of 64 |
+| ss_hot sample 1 | 24.30 dB | 24.29 dB | 4 of 64 |
+| ss_hot sample 2 | 24.91 dB | 25.07 dB | 4 of 64 |
+
+No code differs by more than 1. On 64 conversions one code moved by 1 changes the SNDR by
+0.6 to 0.8 dB, so the record resolves the model against the transistors to about one code,
+and every difference above is within that.
 
 ## Curves
 
 doc/plots.py (`make datasheet`) draws these from the run folders of the CI run of commit
-a93918d and of `make sine-check`. The ramp is at tt, the loop gain and start-up at every
-corner, the offsets are the 30 samples of each corner, and the model's spectrum and the
-encoders' errors on the sine are those of the lowest SNDR, sf_cold sample 1. The layout
+9539d32 and of `make sine-check` on commit 6f32ef0. The ramp is at tt, the loop gain and
+start-up at every corner, the offsets are the 30 samples of each corner, and the model's
+spectrum and the encoders' errors on the sine are those of the lowest SNDR, fs_hot
+sample 1. The layout
 picture comes from `make layout-picture`.
 
 ![Ramp transfer curve, DNL and INL](ramp.png)

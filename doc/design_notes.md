@@ -83,6 +83,47 @@ on two busy cores. This is the first recorded attempt at the 30-minute aim. What
 costs it, in order: the seven ramp runs (about 600 s of CPU each), the queue position of
 the two mismatch ramps, and the two configurations running one after the other.
 
+The second attempt aimed at both the wall time and the CPU, which must stay near 9,000 s so
+that a 2-core machine finishes CI in about 80 minutes. The two mismatch ramps moved to a
+configuration of their own, signoff/sutel_agreement.toml, which `make signoff` runs with
+two cores beside signoff/sutel.toml on the other six, followed in the same lane by
+signoff/sutel_rom.toml. On fewer than six cores the three run one after the other. The
+meta and late benches run under KLU, the gain-five fault reads the short frontend_gain row
+in place of fifteen sndr runs, and the ramp and bubble decks take a 50 ns step limit (which
+saved no measurable CPU). .ci/run now prints the CPU of every run, the shell's children's
+user and system time over `make signoff`.
+
+The whole `bash .ci/run` on a clean clone of commit 9539d32, with an empty HOME, took
+1745 s (29 min 5 s) on 8 cores and ended in SIGNOFF PASS for all three configurations. The
+sign-off took 1672 s of it and 11,936 s of CPU. The rows of signoff/sutel.toml took 1563 s
+and its two faults 108 s (237 s and 255 s before), signoff/sutel_agreement.toml 934 s and
+signoff/sutel_rom.toml about 6 minutes after it. The wall time met the 30-minute aim and
+the CPU missed 9,000 s. With six to eight runs at once each ramp run took about 1,330 s of
+CPU at tt (side by side with another, paired), against about 600 s alone, so the load
+itself roughly doubles the ramp's cost. The spread of each bench's runs in the rows of
+that run, from the first to the last file each run wrote (so a little short of each run's
+time):
+
+| Bench | Runs | Sum | Longest run |
+|---|---|---|---|
+| ramp | 5 | 4,699 s | 1,038 s |
+| bubble | 5 | 1,597 s | 339 s |
+| sndr | 15 | 1,051 s | 87 s |
+| meta | 5 | 760 s | 184 s |
+| offset | 150 | 626 s | 6 s |
+| late | 5 | 291 s | 69 s |
+| power | 1 | 74 s | 74 s |
+| stb | 5 | 66 s | 19 s |
+| frontend_gain | 5 | 52 s | 13 s |
+| frontend_offset | 150 | 38 s | under 1 s |
+
+With the two mismatch ramps, the seven ramp runs hold over half of the CPU and the bubble
+bench another eighth. Both are long transients of the whole quantizer, whose matrix load at
+the clock edges takes about three quarters of the time, so no solver option that keeps the
+sampling edges accurate (see tool notes) cuts them much. A 2-core machine needs about
+100 minutes at this CPU, inside CI's two hours but not the 80-minute aim. This is the second
+recorded attempt, and ci_cpu stays in signoff/pending.
+
 ## Comparator and clock phases
 
 **Replica fell the wrong way after power-up.** The replica first had both gates at VDD and
@@ -215,6 +256,48 @@ finished 3 of its 13 runs after 8.5 minutes, where Sparse finished all 13 in 52 
 benches keep the Sparse solver. The ramp, bubble, power, ROM and latch benches solve their
 one operating point under KLU, directly or by dynamic gmin stepping, and a short run of
 the quantizer and of the channel found it so at all five corners.
+
+The 1 mOhm tie beside the 1 TOhm tap resistor looked like the cause, and was not. With the
+bench's behavioural sources removed, a 1 mOhm tie solved by dynamic gmin at ff_cold under
+KLU, and with them in place and no tie at all KLU still failed gmin and source stepping.
+The sources were the meta bench's hold across OUTA and OUTB, whose current read a node that
+a voltage source set directly, and in the late bench the join and BPUSH reading such nodes.
+Putting 1 Ohm in front of the control nodes mended ss_hot but not ff_cold. The meta bench's
+hold is now a resistor altered between 1 TOhm and 1 Ohm, and the late bench's join a switch
+(1 Ohm on, 1 TOhm off) with its controls reaching BPUSH through 1 Ohm. Both benches run
+under KLU and go straight to gmin stepping in steps of 3, since plain Newton iteration
+seldom finds their operating point with CLK low. The late bench ties through 1 Ohm. The
+meta bench keeps its 1 mOhm tie, because at 1 Ohm the free comparator amplifies the kick
+current's drop across the tie: the split at EVAL start grew to 21 to 27 mV at ff_cold and
+meta_late_resolved missed, with Sparse as with KLU. `signoff sim` of both benches at all
+five corners (schematic, ROM and latches extracted) gave every discrete figure as before,
+meta_held within 0.005 mV of its old value (3.569 mV at fs_hot), and T rising within 3 ps
+for the early push and 24 ps for the delayed push. The interlock fault still fails
+late_lines at tt (2 lines, 7 LSB). CPU per run, under a load of six to seven runs:
+
+| Bench | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| meta, Sparse | 226 s | 279 s | 351 s | 306 s | 266 s |
+| meta, KLU | 145 s | 173 s | 257 s | 220 s | 161 to 235 s |
+| late, Sparse | 76 s | 84 s | 125 s | 102 s | 88 s |
+| late, KLU | 49 s | 48 s | 57 s | 89 s | 55 s |
+
+`make late-sweep` at tt took 541 s against about 780 s and wrote the same page.
+
+**Step limit of the ramp and bubble decks.** A 50 ns step limit in place of 20 ns took 8.7 %
+fewer time points in the ramp at tt (44,681 against 48,922), with every transition, code
+and hold reading equal and the kick at 0.0440 LSB against 0.0445 LSB. The bubble bench at
+tt and ss_hot gave the same 56 patterns. The CPU did not move measurably (ramp 1328 against
+1334 s, bubble 395 against 390 s, side by side), because the matrix load at the clock
+edges takes most of the time. The 50 ns limit is kept, since the tool notes measured it
+closer to a reltol=1e-4 reference at the sampling edge.
+
+**The gain-five fault on a short bench.** The planted gain of five was caught by the sndr
+row, which reran fifteen sndr runs of about 50 s. A project row, frontend_gain, now reads
+the front end's gain from the block run that sets the model's gain, within 3.96 to 4.04
+(1 % moves full scale by 0.16 LSB). Nominal gains were 3.99966, 4.00073, 3.99953, 3.99942
+and 4.00505 at tt, ss_hot, ff_cold, sf_cold and fs_hot, and the fault reads 4.999 to
+5.011. The fault's five runs took 51 s of CPU in all.
 
 **Comments that disagreed with the circuit.** Three comments gave inverter trips that a DC
 sweep at tt contradicts: the replica's decision detect trips at 0.97 V (written 0.4 V),
