@@ -284,6 +284,14 @@ late_lines at tt (2 lines, 7 LSB). CPU per run, under a load of six to seven run
 
 `make late-sweep` at tt took 541 s against about 780 s and wrote the same page.
 
+**Planted fault off its context.** The comment on the lead capacitors was rewritten, and
+tests/faults/gain_five.patch, whose context holds that comment, then applied with `patch`
+only at fuzz 1 and not with `git apply`. The patch was made again against the new text.
+
+**CPU figure missing from the ramp's log.** `rusage totcputime` printed nothing in
+ngspice-45, so the ramp's log carried no CPU time. The deck now asks for `rusage time
+traniter tranpoints`, which prints the time with the iteration and point counts.
+
 **Step limit of the ramp and bubble decks.** A 50 ns step limit in place of 20 ns took 8.7 %
 fewer time points in the ramp at tt (44,681 against 48,922), with every transition, code
 and hold reading equal and the kick at 0.0440 LSB against 0.0445 LSB. The bubble bench at
@@ -367,7 +375,8 @@ Each now carries mult equal to m, so its single draw has the sigma of the whole 
 deck of twenty m=4 instances with mult=1 and twenty with mult=4 (tt_mm, one seed) gave
 0.81 % and 0.33 % current sigma, close to the factor of two expected. The front end's
 offset sigma at tt moved from 3.48 to 3.50 mV (`signoff sim` of frontend_offset, 30
-samples, schematic), since the pair and the mirror set it and neither is multiplied.
+samples, schematic, run with the centred shunt as well), since the pair and the mirror set
+it and neither is multiplied.
 
 **Low crossover and margin.** The first sizing crossed at 1.6 MHz with 56.7 deg, because the
 fifteen 50 kOhm and 1 pF branches are half capacitive near 3 MHz and gm6 was 226 uS. A
