@@ -10,7 +10,7 @@ SAMPLES ?= 30
 JOBS ?= 2
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIGS := signoff/sutel.toml
-SIDE_CONFIGS := signoff/sutel_agreement.toml signoff/sutel_rom.toml
+SIDE_CONFIGS := signoff/sutel_agreement.toml signoff/sutel_drawn.toml
 CORES ?= $(shell nproc)
 SIDE_CORES := 2
 STAMP := build/.deps
@@ -35,11 +35,19 @@ ramp: $(STAMP)
 sim: $(STAMP)
 	signoff sim signoff/sutel.toml $(BENCH) --corner $(CORNER)
 
-# drawn ROM and output latch, build/gds/sutel_rom.gds and sutel_latch.gds
+# drawn cells in build/gds, their extraction in build/extracted, and the channel's reduced
+# copies in build/reduced: the ROM's and latch's couplings under 1 fF moved to ground, and
+# the comparator's fingers merged
 layout: $(STAMP)
 	$(PYTHON) layout/sutel_layout.py build/gds
+	$(PYTHON) layout/sutel_comparator_layout.py build/gds
+	$(PYTHON) layout/sutel_ladder_layout.py build/gds
+	signoff extract signoff/sutel_drawn.toml sutel_rom sutel_latch sutel_comparator
+	$(PYTHON) layout/reduce_extraction.py build/extracted/sutel_rom.spice build/reduced/sutel_rom.spice --couplings
+	$(PYTHON) layout/reduce_extraction.py build/extracted/sutel_latch.spice build/reduced/sutel_latch.spice --couplings
+	$(PYTHON) layout/reduce_extraction.py build/extracted/sutel_comparator.spice build/reduced/sutel_comparator.spice --fingers
 
-# picture of the drawn ROM and latches for the README, committed
+# picture of the drawn cells for the README, committed
 layout-picture: layout
 	$(PYTHON) layout/plot_layout.py build/gds doc/layout.png
 

@@ -78,13 +78,32 @@ RTIE15 xq.ref15 xq.in15 1e12
 * A positive current drains OUTA and pushes the comparator toward one.
 INUDGE xq.xc8.outa 0 pwl(0 0 1u 0)
 
-* bench stimulus on the outputs of comparators 1, 8 and 15, not part of the quantizer
-* RHOLD is altered to 1 Ohm to join OUTA and OUTB, which holds the comparator at its mid
-* level through EVAL. A B source switched by a voltage-source node made KLU lose the
-* operating point, so the join is a plain resistor.
+* bench stimulus on the comparators' outputs, not part of the quantizer
+* RHOLD is altered to 1 Ohm to join OUTA and OUTB, which holds the tied comparator at its
+* mid level through EVAL. Tied inputs alone hold only an exactly symmetric netlist: the
+* drawn comparator's 0.1 mV of systematic offset resolves it fully before EVAL. A B source
+* switched by a voltage-source node made KLU lose the operating point, so the join is a
+* plain resistor.
 RHOLD1 xq.xc1.outa xq.xc1.outb 1e12
+RHOLD2 xq.xc2.outa xq.xc2.outb 1e12
+RHOLD3 xq.xc3.outa xq.xc3.outb 1e12
+RHOLD4 xq.xc4.outa xq.xc4.outb 1e12
+RHOLD5 xq.xc5.outa xq.xc5.outb 1e12
+RHOLD6 xq.xc6.outa xq.xc6.outb 1e12
+RHOLD7 xq.xc7.outa xq.xc7.outb 1e12
 RHOLD8 xq.xc8.outa xq.xc8.outb 1e12
+RHOLD9 xq.xc9.outa xq.xc9.outb 1e12
+RHOLD10 xq.xc10.outa xq.xc10.outb 1e12
+RHOLD11 xq.xc11.outa xq.xc11.outb 1e12
+RHOLD12 xq.xc12.outa xq.xc12.outb 1e12
+RHOLD13 xq.xc13.outa xq.xc13.outb 1e12
+RHOLD14 xq.xc14.outa xq.xc14.outb 1e12
 RHOLD15 xq.xc15.outa xq.xc15.outb 1e12
+
+* comparator 8's join for the late cases, released when the nudge starts
+.model bench_hold sw vt=0.9 vh=0.1 ron=1 roff=1e12
+VLATE late 0 pwl(0 0 1u 0)
+SLATE xq.xc8.outa xq.xc8.outb late 0 bench_hold
 
 XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + d0 d1 d2 d3 sutel_quantizer
@@ -117,28 +136,16 @@ XQ vdd 0 clk in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 t
 .control
 set filetype=binary
 
-* tie each comparator in turn, the others one LSB either side
-* Runs 16 and 17 resolve comparator 8 late, and runs 18 to 20 hold comparators 1, 8 and 15.
-* Totals are kept in variables, because every run makes a new current plot.
+* tie and hold each comparator in turn, the others one LSB either side
+* Runs 16 and 17 resolve comparator 8 late. Totals are kept in variables, because every run
+* makes a new current plot.
 set t_falls = 0
-foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  if $tied gt 17
-    if $tied eq 18
-      let k = 1
-    end
-    if $tied eq 19
-      let k = 8
-    end
-    if $tied eq 20
-      let k = 15
-    end
-    alter rhold$&k = 1
+foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  if $tied gt 15
+    let k = 8
   else
-    if $tied gt 15
-      let k = 8
-    else
-      let k = $tied
-    end
+    let k = $tied
+    alter rhold$&k = 1
   end
   let j = 1
   while j le 15
@@ -154,6 +161,7 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
 
   * resolve comparator 8 toward one from a reading of zero
   if $tied eq 16
+    alter @vlate[pwl] = [ 0 1.8 $nudge_at 1.8 $nudge_rise 0 1u 0 ]
     alter @inudge[pwl] = [ 0 0 $nudge_at 0 $nudge_rise 10u $nudge_end 10u $nudge_off 0 ]
   end
 
@@ -161,6 +169,7 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   * It cannot be read as one first, because T passes the ROM's threshold only after the
   * StrongARM has committed, and a committed latch holds against hundreds of uA.
   if $tied eq 17
+    alter @vlate[pwl] = [ 0 1.8 $nudge_at 1.8 $nudge_rise 0 1u 0 ]
     alter @inudge[pwl] = [ 0 0 $nudge_at 0 $nudge_rise (-10u) $nudge_end (-10u) $nudge_off 0 ]
   end
 
@@ -241,9 +250,6 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     echo "lines = $&lines"
     echo "split_mv = $&split"
     echo "t_level_v = $&t_start"
-  end
-  if $tied gt 17
-    echo "held comparator $&k: code error $&worst LSB, $&lines lines"
     echo "held_lines = $&lines"
     echo "held_error_lsb = $&worst"
     alter rhold$&k = 1e12
@@ -263,6 +269,7 @@ foreach tied 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
       echo "late_lines = $&lines"
       echo "late_error_lsb = $&worst"
       alter @inudge[pwl] = [ 0 0 1u 0 ]
+      alter @vlate[pwl] = [ 0 0 1u 0 ]
     end
   end
 

@@ -99,8 +99,9 @@ sign-off took 1672 s of it and 11,936 s of CPU. The rows of signoff/sutel.toml t
 and its two faults 108 s (237 s and 255 s before), signoff/sutel_agreement.toml 934 s and
 signoff/sutel_rom.toml about 6 minutes after it. The wall time met the 30-minute aim and
 the CPU missed 9,000 s. With six to eight runs at once each ramp run took about 1,330 s of
-CPU at tt (side by side with another, paired), against about 600 s alone, so the load
-itself roughly doubles the ramp's cost. The spread of each bench's runs in the rows of
+CPU at tt (side by side with another, paired), against about 600 s alone. The tt
+ramp's own ngspice log in that run gives 783 s of analysis time, so the 1,330 s is too high
+(see the third attempt below). The spread of each bench's runs in the rows of
 that run, from the first to the last file each run wrote (so a little short of each run's
 time):
 
@@ -123,6 +124,35 @@ the clock edges takes about three quarters of the time, so no solver option that
 sampling edges accurate (see tool notes) cuts them much. A 2-core machine needs about
 100 minutes at this CPU, inside CI's two hours but not the 80-minute aim. This is the second
 recorded attempt, and ci_cpu stays in signoff/pending.
+
+The third attempt looked for CPU inside the ramp's transient itself, on twenty conversions
+of the channel at tt cut from the CI deck of 9539d32 (one ngspice run each, outside
+signoff). The ramp spends its time points at the two clock edges: per conversion about 155
+points in the 20 ns after CLK rises (decision, ROM and latches), 126 in the 20 ns after it
+falls (fifteen comparators and the ROM reset together), about 10 at the stimulus step and
+about 30 elsewhere, with 3.9 Newton iterations a point. `.option bypass=1` gave the same
+8,889 points and 79.8 and 82.6 s of CPU against 82.8 s without it, so ngspice's device
+bypass saves nothing here. Eight copies at once took 85 to 103 s each, and the same deck
+took 126.7 s once while the layout checks of other work ran beside it, so a CPU figure read
+on this machine moves by up to half with whatever else runs. The ramp logs of the 9539d32
+CI give 783 to 962 s of analysis time for 58,124 to 68,789 points, against about 580 s for
+one ramp alone. Looser tolerances at the edges are not an option: `trtol=2` or
+`chgtol=1e-13` would cut 22 to 54 % of the points but triple or quadruple the error at the
+sampling edge (1.07 and 1.34 mV against 0.33 mV, see tool notes), a third to a half of the
+2.5 mV kick limit.
+
+What the third attempt changed is the ROM's and latches' extraction in the channel's
+benches. Of the ROM's 2,010 extracted capacitors, 1,532 couple two signal nets with under
+1 fF each. `make layout` now writes a copy of each extraction (layout/reduce_extraction.py)
+in which every such coupling becomes a capacitor of the same value from each of its two nets
+to VSS, so every net keeps its total capacitance, and signoff/sutel.toml and
+signoff/sutel_agreement.toml simulate that copy (signoff's `extracted` key, which still
+matches it against the schematic). The drawn-cells configuration keeps Magic's own netlist.
+On the same twenty conversions, run side by side, the copy took 78.1 s of CPU against
+97.4 s (20 % less), with a 0.1 fF limit 93.8 s. Every code was the same, and every
+comparator's IN and REF at each sampling edge moved by at most 0.5 uV (0.9 uV between
+the two). The meta bench at tt gave the same figures (split at EVAL start 0.0106 mV
+against 0.0159 mV, held and late lines 1, errors 0).
 
 ## Comparator and clock phases
 
