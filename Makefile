@@ -15,7 +15,7 @@ CORES ?= $(shell nproc)
 SIDE_CORES := 2
 STAMP := build/.deps
 
-.PHONY: deps test ramp sim signoff pending stimulus tables generated clean layout layout-picture crossings reference-impedance late-sweep sine-check sndr-yield sndr-loss datasheet
+.PHONY: deps test ramp sim signoff pending area stimulus tables generated clean layout layout-picture crossings reference-impedance late-sweep sine-check sndr-yield sndr-loss datasheet
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -132,6 +132,10 @@ sndr-yield: layout
 sndr-loss: $(STAMP)
 	@test -n "$(SNDR_RUN)" || { echo "SNDR_RUN must name one sample's run folder"; exit 1; }
 	$(PYTHON) sweeps/sndr_loss.py $(SNDR_RUN) $(SNDR_LOSS)
+
+# channel area table from the drawn cells' sign-off report, committed
+area: $(STAMP)
+	$(PYTHON) doc/area.py build/signoff/sutel_drawn/report.json doc/area.md
 
 # datasheet curves from the runs of make signoff and make sine-check, committed
 datasheet: $(STAMP)

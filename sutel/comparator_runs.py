@@ -4,6 +4,7 @@ import math
 import re
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -505,7 +506,31 @@ print sample_failed
 """
 
 
-def noise_deck():
+def input_device(netlist):
+    """Name of the device, or of one finger, on IN in the netlist's comparator."""
+    inside = False
+    joined = []
+    for raw in Path(netlist).read_text().splitlines():
+        line = raw.strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "sutel_comparator"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and "nfet" in words[5]:
+            drain, gate, source = (word.upper() for word in words[1:4])
+            if gate == "IN" and {drain, source} == {"DP", "TAIL"}:
+                return words[0].lower()
+    raise ComparatorRunError(f"{netlist}: no device of sutel_comparator has its gate on IN")
+
+
+def noise_deck(device):
+    pair = f"m.xdut.{device}.msky130_fd_pr__nfet_01v8"
     vectors = ("half", "supply", "clock", "settled", "sweep_start", "sweep_stop", "lowest_output",
                "best", "index")
     return fixture(MID_TAP, "DC 0 " + SHORT_CLOCK, "DC 0 AC 1") + f"""
@@ -555,9 +580,9 @@ let noise_outa = v(xdut.outa)
 let noise_outb = v(xdut.outb)
 let noise_t = v(t)
 let noise_tb = v(tb)
-let noise_pair_vds = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds]
-let noise_pair_vdsat = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let noise_pair_gm = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
+let noise_pair_vds = @{pair}[vds]
+let noise_pair_vdsat = @{pair}[vdsat]
+let noise_pair_gm = @{pair}[gm]
 print noise_outa noise_outb noise_t noise_tb noise_pair_vds noise_pair_vdsat noise_pair_gm
 
 * find the transfer from VIN to the comparator's own inputs
@@ -568,7 +593,7 @@ set transfer_plot = $curplot
 * run .noise of the differential output with each device's share
 noise v(xdut.outa, xdut.outb) vin dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ!r} {NOISE_STOP_HZ!r} 1
 let noise_isolation_resistor = onoise_total_r.xiso.xr.rbody_thermal
-let noise_input_pair = onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8.id
+let noise_input_pair = onoise_total.{pair}.id
 print noise_isolation_resistor noise_input_pair
 
 * refer the density to the comparator's inputs
@@ -678,7 +703,7 @@ def measure_noise(corner):
     # integration window's noise bandwidth.
     progress(f"comparator noise at {corner.name}")
     figures = simulate(corner, "comparator_noise", "SUTEL comparator input noise estimate",
-                       noise_deck(), levels=LEVELS,
+                       noise_deck(input_device(corner.netlist)), levels=LEVELS,
                        expect=("noise_window", "noise_clock_level", "noise_sweep_points",
                                "noise_sweep_held", "noise_outa", "noise_outb",
                                "noise_t", "noise_tb", "noise_pair_vds", "noise_pair_vdsat",

@@ -715,8 +715,9 @@ def measure_thresholds(corner, source_ohm, taps_v, tap_ohm):
         copy, ports = quantizer_copy(handle.read())
     body = "\n".join(copy + [""] + fixture(source_ohm, taps_v, tap_ohm, ports) + [""]
                      + control(taps_v))
+    # the ladder file for its tap capacitor, which a drawn ladder's netlist does not hold
     figures = simulate(corner, NAME, TITLE, body,
-                       levels=("sutel_frontend.spice", "sutel_quantizer.spice"),
+                       levels=("sutel_frontend.spice", "sutel_ladder.spice", "sutel_quantizer.spice"),
                        expect=("supply_v", "read_at_s", "conversions", "failed", "wordline_trip_v"))
     if abs(figures["supply_v"] - corner.vdd) > 1e-3:
         raise SimulationError(f"deck supply is {figures['supply_v']} V, the corner's {corner.vdd} V")

@@ -394,3 +394,30 @@ def test_pacer_alternates_every_step():
 def test_pacer_rejects_an_empty_window():
     with pytest.raises(ComparatorRunError):
         pacer_points(61e-9, 61e-9, 20e-12)
+
+
+# input device of the noise run
+
+def test_input_device_in_the_schematic():
+    from sutel.comparator_runs import input_device
+    assert input_device(os.path.join(ROOT, "spice", "sutel_comparator.spice")) == "xm1"
+
+
+def test_input_device_in_an_extraction(tmp_path):
+    from sutel.comparator_runs import input_device
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        "* sutel_comparator, extracted by Magic\n"
+        ".subckt sutel_comparator VDD VSS CLK IN REF T TB\n"
+        "X3 dn REF tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5\n"
+        "X7 tail IN dp VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5\n"
+        ".ends\n")
+    assert input_device(netlist) == "x7"
+
+
+def test_input_device_missing_fails(tmp_path):
+    from sutel.comparator_runs import ComparatorRunError, input_device
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sutel_comparator VDD VSS CLK IN REF T TB\n.ends\n")
+    with pytest.raises(ComparatorRunError):
+        input_device(netlist)

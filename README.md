@@ -144,15 +144,36 @@ bubble patterns and a comparator held at its mid level.
 
 ## Layout
 
-The ROM and its four output latches are drawn by layout/sutel_layout.py (gdstk, plain
-geometry on the PDK's layers) and are simulated from their extraction in every bench. The
-line row is drawn once and placed sixteen times, each stack on one diffusion strip with no
-inner contacts. A crossbar of second-metal rails on the left carries each comparator's T
-and TB between VSS shields, and each select node over the three lines that it holds off.
-The bit lines with their precharge and keepers run to the latches at the top, and the
-replica, clock phases and EVAL window sit at the bottom.
+The ROM, its four output latches, the comparator and the ladder are drawn by scripts in
+layout/ (gdstk, plain geometry on the PDK's layers) and are simulated from their extraction
+in every bench.
 
-![Drawn ROM and latches](doc/layout.png)
+- **ROM and latches** (layout/sutel_layout.py). The line row is drawn once and placed
+  sixteen times, each stack on one diffusion strip with no inner contacts. A crossbar of
+  second-metal rails on the left carries each comparator's T and TB between VSS shields,
+  and each select node over the three lines that it holds off. The bit lines with their
+  precharge and keepers run to the latches at the top, and the replica, clock phases and
+  EVAL window sit at the bottom.
+- **Comparator** (layout/sutel_comparator_layout.py). Both halves are drawn by the same
+  code and mirrored about the centre line with their nets exchanged. The input pair is two
+  strips of four W 2.5 fingers, A B B A on the left and B A A B on the right, with a dummy
+  at each end of each strip, and the tail sits on the centre line below them. OUTA and
+  OUTB, and DP and DN, each cross the centre line twice, the second crossing the mirror
+  image of the first, between grounded plates. VDD and VSS run along the edges, IN, REF and
+  CLK enter on the left and T and TB leave on the right, so the cell can be stacked in a
+  column beside a ROM.
+- **Ladder** (layout/sutel_ladder_layout.py). The sixteen units lie in one row in one
+  orientation with a shorted dummy at each end, one second-metal line in each gap carrying
+  the taps to the top edge, and the fifteen 1 pF MIM capacitors in a 3 x 5 array below, each
+  under its part of the row.
+
+`make layout` also writes the channel's copies of the extraction in build/reduced: the
+ROM's and latches' couplings under 1 fF moved to ground (each net keeps its total) and the
+comparator's fingers merged into one device each. signoff/sutel.toml and
+signoff/sutel_agreement.toml simulate these copies, and signoff/sutel_drawn.toml Magic's own
+netlists.
+
+![Drawn ROM and latches, comparator and ladder](doc/layout.png)
 
 ## Ports
 
@@ -180,8 +201,9 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the ROM and the output latch into build/gds (never committed) |
+| `make layout` | draws the ROM, the output latch, the comparator and the ladder into build/gds, and writes their extraction and the channel's reduced copies (never committed) |
 | `make layout-picture` | redraws doc/layout.png from the layout |
+| `make area` | writes the channel's area table, doc/area.md, from the report of `signoff run signoff/sutel_drawn.toml` |
 | `make sim BENCH=meta CORNER=ss_hot` | runs one bench at one corner |
 | `make signoff` | runs the whole sign-off of every configuration in signoff/ |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges and the input common-mode deck, outside CI, and writes crossings/RESULTS.md |
@@ -207,15 +229,15 @@ every item that failed is listed in signoff/pending with its reason.
 The limits are the specification's. They are locked in signoff/sutel.limits.toml, which
 `signoff lock` compares with the locked original and which no change may ease.
 signoff/sutel.toml includes it and adds the benches, the drawn cells' layouts, the planted
-faults and the project's own rows. signoff/sutel_rom.toml holds the drawn ROM and latch on
-their own: DRC in KLayout's deck and Magic's full rules, LVS with Netgen, extraction, and a
-short bench for each.
+faults and the project's own rows. signoff/sutel_drawn.toml holds the drawn cells on their
+own: DRC in KLayout's deck and Magic's full rules, LVS with Netgen, extraction, and a short
+bench for each.
 
 | Bench | Circuit | Prints |
 |---|---|---|
 | ramp (command) | channel on transistors, 142 conversions from -5 % to past +105 % of full scale in 1/8 LSB steps, then the block runs of this corner and mismatch sample and the model's ramp over the same steps | codes_seen, reversals, hold_mismatches, t1 to t15, transitions_missing, kick_lsb, the block figures, model_t1 to model_t15, transistor_t1 to transistor_t15, worst_transition, transition_error_lsb |
 | bubble | quantizer with its taps set for the 16 codes and the 40 bubble patterns | lines and code_error_lsb for each pattern, hold_mismatches |
-| meta | quantizer, each comparator in turn with IN and REF on one node, two cases that resolve during EVAL, and comparators 1, 8 and 15 held at their mid level through EVAL (OUTA and OUTB joined by the bench) | code_error_lsb, lines, split_mv, t_level_v, late_*, held_lines, held_error_lsb, t_falls |
+| meta | quantizer, each comparator in turn with IN and REF on one node and OUTA and OUTB joined by the bench through EVAL, and two cases in which comparator 8's join is released and a nudge resolves it during EVAL | code_error_lsb, lines, split_mv, t_level_v, held_lines, held_error_lsb, late_*, t_falls |
 | late | quantizer, one late change of each of the four classes pushed to 1 early in EVAL and after the line below has fired, and the bubble 1111110x0000000 with comparator 8 at 0, +-10 uV and +-100 uV from its threshold | late_lines, late_error_lsb, late_order, late_t_falls, review_lines, review_error_lsb |
 | stb | difference amplifier loaded by the comparator array, CLK held low and high | pm_deg, gbw_mhz, dc_loop_gain_db |
 | startup | bias and amplifier with VDD ramped from 0 V in 10 us | bias_ua |
@@ -226,13 +248,16 @@ short bench for each.
 | frontend_gain (command) | the front end's block run alone, loaded by the ladder and quantizer | gain, gain_error_pct, output_at_zero_mv, offset_at_zero_mv |
 | rom (drawn cells) | ROM and four latches, T and TB through inverters, 16 codes and 7 bubble patterns | rom_code_errors, rom_lines |
 | latch (drawn cells) | one latch written and held | latch_errors |
+| offset (drawn cells) | the offset bench on Magic's netlist of the comparator, without mismatch at every corner and with 30 samples at tt | offset_mv |
+| ladder (drawn cells) | ladder fed through 50 Ohm, every tap loaded by its wire, REF isolation and a gate like the comparator's REF device | tap1_error_mv to tap15_error_mv |
 
-Four planted faults are patches that `signoff run` applies to a copy of the project,
+Five planted faults are patches that `signoff run` applies to a copy of the project,
 rebuilding the layout with `make layout` where the layout changes:
 
 | Fault | Change | Must fail |
 |---|---|---|
-| tests/faults/rom_gating_reference.patch | the T(L-1) device of every parallel pair removed, the reference ROM's gating, in the netlist and the layout | rom_lines, in signoff/sutel_rom.toml |
+| tests/faults/rom_gating_reference.patch | the T(L-1) device of every parallel pair removed, the reference ROM's gating, in the netlist and the layout | rom_lines, in signoff/sutel_drawn.toml |
+| tests/faults/comparator_outa_detour.patch | OUTA's track carried on to the far end of the comparator's dummy side, about 0.7 fF more than OUTB | comparator_offset_systematic, in signoff/sutel_drawn.toml |
 | tests/faults/rom_interlocks_shorted.patch | the three downward interlocks of every line shorted, in the netlist and the layout | late_lines |
 | tests/faults/rom_bitline_contact.patch | one bit device's contact to its bit line left out of the layout | lvs |
 | tests/faults/gain_five.patch | R2 drawn as five units on both sides, a gain of 5 | frontend_gain, the gain that the model takes from its block run |
@@ -244,8 +269,8 @@ rebuilding the layout with `make layout` where the layout changes:
 | Bias | spice/sutel_bias.spice | beta-multiplier reference with a res_high_po resistor and start-up, 0.94 uA at tt |
 | OTA | spice/sutel_ota.spice | two-stage Miller, PMOS input pair, MIM Cc with a res_high_po nulling resistor |
 | Difference amplifier | spice/sutel_frontend.spice | bias, OTA and four resistors from one 50 kOhm W 1.41 unit (R2 is four units), 0.35 pF MIM lead capacitors across R2 |
-| Ladder | spice/sutel_ladder.spice | sixteen 2.5 kOhm res_high_po units, 1 pF MIM on every tap |
-| Comparator | spice/sutel_comparator.spice | StrongARM, a split sense stage on each output, T and TB from one side through an isolation buffer, a copy of the buffer's gate load on the other |
+| Ladder | spice/sutel_ladder.spice, layout/sutel_ladder_layout.py | sixteen 2.5 kOhm res_high_po units, 1 pF MIM on every tap, drawn |
+| Comparator | spice/sutel_comparator.spice, layout/sutel_comparator_layout.py | StrongARM, a split sense stage on each output, T and TB from one side through an isolation buffer, a copy of the buffer's gate load on the other, drawn |
 | ROM | spice/sutel_rom.spice, layout/sutel_layout.py | sixteen select lines, word lines, four bit lines with keepers, replica comparator and clock phases, drawn |
 | Output latch | spice/sutel_latch.spice, layout/sutel_layout.py | level-sensitive latch with a low input threshold for the bit lines' reduced high level, drawn |
 | Quantizer | spice/sutel_quantizer.spice | fifteen comparators with 50 kOhm, 1 pF isolation on IN and on REF, the ROM and four latches |
@@ -263,6 +288,6 @@ on the way, and doc/design_review.rst the review of the plan.
 
 ## Not built yet
 
-The comparators, ladder and front end are not drawn, as the specification asks only for
-the ROM and its latches. Each open item stands in signoff/pending with its reason, and CI
+The front end, the bias and the thirty isolation RCs are not drawn, nor is the channel's top
+level, so the wires between the blocks keep their estimated loads. Each open item stands in signoff/pending with its reason, and CI
 prints that list.

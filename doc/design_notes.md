@@ -154,6 +154,95 @@ comparator's IN and REF at each sampling edge moved by at most 0.5 uV (0.9 uV be
 the two). The meta bench at tt gave the same figures (split at EVAL start 0.0106 mV
 against 0.0159 mV, held and late lines 1, errors 0).
 
+## Layout of the comparator and the ladder
+
+The comparator is drawn by layout/sutel_comparator_layout.py and the ladder by
+layout/sutel_ladder_layout.py, in the ROM's gdstk style. Figures in this section are from
+`signoff sim` and `signoff run --only drc,lvs,pex` of working configurations that held the
+new cell alone, unless stated.
+
+**Comparator dummies counted as devices.** The input pair's end dummies have their gate on
+VSS and both ends on DP or DN, so LVS keeps them. They were added to the schematic as XMD1
+to XMD4, after every other device so that the other devices keep their mismatch draws in
+the single-comparator benches.
+
+**DRC of the first comparator.** Poly pads sat 0.01 um from their gates, the nwell did not
+enclose the n-tap at the cell's edge, two mcons lay 0.145 um apart, and L-shaped li joins
+left narrow tabs. The bars under the pads were made as tall as the pads, the nwell runs
+0.2 um past both edges, one mcon became an li bridge, and the overlaps were extended. An
+LVS short between DP and DN followed, from the DP reset drain's li column running into the
+strip's DN contact. It now steps inward above the drain tracks.
+
+**Systematic offset from one crossing a pair.** With OUTA and OUTB, and DP and DN, crossing
+the centre line once each, the offset without mismatch was -0.28 mV at tt. Magic couples
+shapes on one layer across several um (a met2 bridge 1.7 um from a met2 clock line picked
+up 23 aF), and one crossing left about 50 aF more on OUTA and on DN. Bridges on met3 and
+met4 made it worse (+250 aF). Each pair now crosses twice, the second crossing the mirror
+image of the first with the upper and lower nets exchanged, between grounded met2 plates.
+The imbalance is about 3 aF and the offset without mismatch 0.088 to 0.166 mV over the five
+corners (0.0098 mV for the schematic).
+
+**Offset spread of the first comparator.** Sixteen W 1.25 fingers with the paired tracks
+side by side gave an offset sigma of 4.84 mV at tt and 5.29 mV at ss_hot over 30 samples,
+against 2.25 mV for the schematic. Gate-offset sources added to the schematic, loaded with
+the extracted capacitors, found two causes. The kit's mismatch model gives narrow fingers
+more spread (26 % more threshold sigma for eight W 1.25 fingers than one W 10 device, 11 %
+for four W 2.5), and the OUTA to OUTB and DP to DN couplings (2.3 and 1.8 fF) raised the
+latch's share of the input-referred offset from 0.16 to 0.22 of its threshold error. The
+fingers are now W 2.5 (two strips, A B B A and B A A B), the latch's NMOS one finger each,
+and a grounded track runs between the tracks of each pair (1.50 and 1.43 fF). The sigma is
+3.13 to 3.69 mV over the five corners, inside the 5 mV limit and over the 3 mV stretch.
+Note that the same schematic gave 2.34 mV with another seed and 2.96 mV with its device
+order reversed, so a 30-sample sigma moves by about a fifth with the draws. Two W 5 fingers
+a device, one across each half, would lose less to the kit's narrow-finger spread and
+carry fewer devices; that is the next layout step.
+
+**Tied comparator resolved before EVAL.** With the drawn comparator the meta bench's split
+at EVAL start was 1485 to 1492 mV in every tied run at tt and the late cases missed. Tying
+IN to REF holds only an exactly symmetric netlist: in the schematic, 0.001 aF added to
+comparator 8's OUTA gave a 7.7 mV split, 0.1 aF 766 mV and 1 aF 1634 mV, and no drawing
+can match the two outputs, which must cross, to 0.01 aF. The meta bench now joins OUTA and
+OUTB through 1 Ohm in every tied run, as it already did for the held runs (which became
+the same runs and were dropped), and in the two late cases a bench switch holds comparator
+8's join until the nudge starts. Every meta row was met at tt and ff_cold (`signoff sim
+signoff/sutel.toml meta`, drawn comparator, split at EVAL start under 0.0001 mV).
+
+**CPU of the drawn comparators.** Magic extracts every finger, so the drawn comparator
+carries 47 devices against the schematic's 37, and twenty channel conversions took 167.8 s
+of CPU against 109.9 s with the schematic comparators (both with the ROM's reduced copy).
+`make layout` merges each device's fingers in the channel's copy of the extraction (same
+model, terminals and length; widths, areas and perimeters added), 31 devices, and the same
+conversions took 104.4 s against 90.7 s run beside it. Every code was the same and every
+comparator's input difference at the sampling edges within 23 uV. The drawn-cells
+configuration simulates Magic's own netlist, so the comparator's offset rows there see
+each finger's own mismatch draw, while the channel's offset_sigma row sees one draw a
+device. None of the estimated wire loads lay inside the comparator or the ladder (the T
+and TB rails to the ROM, the taps to the comparators, the clock tree and the input bus
+are still undrawn), so none was removed.
+
+**Block runs on the drawn netlists.** The first clean-clone CI with the drawn cells (commit
+9075760, stopped after 14 minutes) failed the model's block runs in every ramp. The
+threshold runs decouple each tap with the ladder's own tap capacitor subcircuit, which came
+with the ladder's schematic and is not in a drawn ladder's netlist. They now include the
+ladder file for it, as the front-end and comparator runs already did. The comparator's
+noise run then failed at tt, because it probed the input device by its schematic name
+(xm1) and Magic names devices by number. The run now finds the device with its gate on IN
+in the netlist that it simulates, one finger where the pair is drawn in fingers. The sndr
+bench at tt then gave 25.94 dB, with the drawn comparator deciding 1 mV in 1.44 ns after
+CLK against 1.14 ns for the schematic in the CI of 9539d32, slower by the wiring on OUTA,
+OUTB, DP and DN.
+
+**Ladder metal spacing.** The ladder's first DRC failed met4.5b in Magic (483 markers) and
+m4.5ab in KLayout (13). The tap wires passed 0.3 um from the MIM plates' fourth metal,
+which is over 3 um wide and needs 0.4 um. The wires now keep 0.45 um.
+
+**Ladder rows at every corner.** The ladder bench never uses {vdd}, and `signoff sim`
+refused it at several corners until each row gave its reason for naming them. The kit's
+res_high_po spread is 2.06 %/sqrt(w l) on the body and 6.3 %/sqrt(w) on the head, 17.3
+Ohm (0.69 %) for one unit, so tap 8 should show 0.35 mV of sigma. Over 30 samples at tt it
+showed 0.29 mV, and the worst tap's 3 sigma error over the five corners was 1.06 mV
+extracted (ff_cold) against the 2.5 mV limit.
+
 ## Comparator and clock phases
 
 **Replica fell the wrong way after power-up.** The replica first had both gates at VDD and
