@@ -15,7 +15,7 @@ CORES ?= $(shell nproc)
 SIDE_CORES := 2
 STAMP := build/.deps
 
-.PHONY: deps test ramp sim signoff pending area stimulus tables generated clean layout layout-picture crossings reference-impedance late-sweep sine-check sndr-yield sndr-loss datasheet
+.PHONY: deps test ramp sim signoff pending area reduced stimulus tables generated clean layout layout-picture crossings reference-impedance late-sweep sine-check sndr-yield sndr-loss datasheet
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -28,24 +28,27 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # main job: the channel ramp and model agreement at the typical corner, without mismatch
-ramp: $(STAMP)
+ramp: reduced
 	signoff sim signoff/sutel.toml ramp --corner tt --samples 0
 
 # one bench at one corner, e.g. make sim BENCH=meta CORNER=ss_hot
-sim: $(STAMP)
+sim: reduced
 	signoff sim signoff/sutel.toml $(BENCH) --corner $(CORNER)
 
-# drawn cells in build/gds, their extraction in build/extracted, and the channel's reduced
-# copies in build/reduced: the ROM's and latch's couplings under 1 fF moved to ground, and
-# the comparator's fingers merged
+# drawn cells, build/gds/*.gds
 layout: $(STAMP)
 	$(PYTHON) layout/sutel_layout.py build/gds
 	$(PYTHON) layout/sutel_comparator_layout.py build/gds
 	$(PYTHON) layout/sutel_ladder_layout.py build/gds
-	signoff extract signoff/sutel_drawn.toml sutel_rom sutel_latch sutel_comparator
+
+# the ROM's and latch's extraction in build/extracted and the channel's copies in
+# build/reduced, with their couplings under 1 fF moved to ground
+# The extraction runs the LVS match, so it stays out of the layout target, whose build a
+# layout fault that only LVS can see must survive.
+reduced: layout
+	signoff extract signoff/sutel_drawn.toml sutel_rom sutel_latch
 	$(PYTHON) layout/reduce_extraction.py build/extracted/sutel_rom.spice build/reduced/sutel_rom.spice --couplings
 	$(PYTHON) layout/reduce_extraction.py build/extracted/sutel_latch.spice build/reduced/sutel_latch.spice --couplings
-	$(PYTHON) layout/reduce_extraction.py build/extracted/sutel_comparator.spice build/reduced/sutel_comparator.spice --fingers
 
 # picture of the drawn cells for the README, committed
 layout-picture: layout
@@ -82,16 +85,16 @@ signoff: $(STAMP)
 	fi; exit $$status
 
 # shortest bench of each block at the crossings of the ranges, outside CI
-crossings: layout
+crossings: reduced
 	$(PYTHON) -m pytest -q crossings
 	$(PYTHON) crossings/run.py
 
 # channel with 50 Ohm, 100 Ohm and 1 kOhm reference sources at tt, outside CI
-reference-impedance: layout
+reference-impedance: reduced
 	signoff sim crossings/crossings.toml common_mode --corner tt --at rref=50,100,1000 --out build/reference_impedance
 
 # all 68 late changes at both push times, tt and ss_hot, outside CI
-late-sweep: layout
+late-sweep: reduced
 	mkdir -p build/late_sweep
 	signoff sim sweeps/late_sweep.toml late_sweep --corner tt --out build/late_sweep/tt > build/late_sweep/tt.log
 	signoff sim sweeps/late_sweep.toml late_sweep --corner ss_hot --out build/late_sweep/ss_hot > build/late_sweep/ss_hot.log
@@ -99,7 +102,7 @@ late-sweep: layout
 
 # 64 conversions at 450 kHz on transistors against the model, tt and ss_hot, nominal and
 # two mismatch samples each, outside CI
-sine-check: layout
+sine-check: reduced
 	@out=$(or $(SINE_CHECK_OUT),build/sine_check); status=0; mkdir -p $$out; \
 	for corner in tt ss_hot; do \
 	  echo "sine check at $$corner: nominal and two mismatch samples"; \
@@ -114,7 +117,7 @@ sine-check: layout
 # A missed sample makes signoff sim exit non-zero, so the loop goes on and the script
 # fails instead when a sample left no figure. The commit is read at the start of each
 # corner, without taking the index lock, and marked dirty for uncommitted changes.
-sndr-yield: layout
+sndr-yield: reduced
 	rm -rf build/sndr_yield
 	mkdir -p build/sndr_yield
 	@for corner in $(SNDR_YIELD_CORNERS); do \

@@ -10,15 +10,10 @@ SUPPLIES = {"VDD", "VSS"}
 # off-diagonal places in the matrix, and the ROM holds 1,532 of them.
 LIMIT_F = 1e-15
 
-# parameters that add up when fingers are merged
-SUMMED = ("w", "ad", "as", "pd", "ps")
-
 
 def value(text):
     """A number as Magic writes it (4.28668e-15), or with a SPICE scale letter."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    if isinstance(text, float):
-        return text
     if text[-1].lower() in scale:
         return float(text[:-1]) * scale[text[-1].lower()]
     return float(text)
@@ -42,68 +37,23 @@ def ground_couplings(lines):
     return kept, f"{moved} couplings moved to ground on {len(grounded)} nets"
 
 
-def merge_fingers(lines):
-    """Fingers of one device (same model, terminals and length) as one device of their total width."""
-    devices, order, kept = {}, [], []
-    for line in lines:
-        words = line.split()
-        if not words or words[0][0] not in "Xx" or len(words) < 7:
-            kept.append(line)
-            continue
-        drain, gate, source, bulk, model = words[1:6]
-        values = dict(word.split("=", 1) for word in words[6:])
-        ends = tuple(sorted((drain, source)))
-        key = (model, gate, bulk, ends, values["l"])
-        if key in devices:
-            head, merged = devices[key]
-
-            # a finger drawn the other way round brings its drain area to the other end
-            if drain != head[1]:
-                for first, second in (("ad", "as"), ("pd", "ps")):
-                    if first in values and second in values:
-                        values[first], values[second] = values[second], values[first]
-            for name in SUMMED:
-                if name in values:
-                    merged[name] = value(merged[name]) + value(values[name])
-            continue
-        devices[key] = (words[:6], values)
-        order.append(key)
-        kept.append(key)
-    text = []
-    for item in kept:
-        if isinstance(item, tuple):
-            head, values = devices[item]
-            settings = " ".join(f"{name}={values[name]:.6g}" if isinstance(values[name], float)
-                                else f"{name}={values[name]}" for name in values)
-            text.append(" ".join(head) + " " + settings + "\n")
-        else:
-            text.append(item)
-    count = sum(1 for line in lines if line[:1] in ("X", "x"))
-    return text, f"{count} devices merged into {len(order)}"
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("--couplings", action="store_true", help="move couplings under 1 fF to ground")
-    parser.add_argument("--fingers", action="store_true", help="merge each device's fingers")
     arguments = parser.parse_args()
     source, target = Path(arguments.source), Path(arguments.target)
     lines = source.read_text().splitlines(keepends=True)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise SystemExit(f"{source} holds no subcircuit")
-    if not (arguments.couplings or arguments.fingers):
-        raise SystemExit("name at least one reduction")
+    if not arguments.couplings:
+        raise SystemExit("name a reduction")
 
     # one subcircuit a file, as signoff extract writes it
     notes = []
-    if arguments.fingers:
-        lines, note = merge_fingers(lines)
-        notes.append(note)
-    if arguments.couplings:
-        lines, note = ground_couplings(lines)
-        notes.append(note)
+    lines, note = ground_couplings(lines)
+    notes.append(note)
     target.parent.mkdir(parents=True, exist_ok=True)
     header = f"* {source.name} reduced by layout/reduce_extraction.py: {', '.join(notes)}\n"
     target.write_text(header + "".join(lines))

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-from reduce_extraction import ground_couplings, merge_fingers  # noqa: E402
+from reduce_extraction import ground_couplings  # noqa: E402
 
 NETLIST = """* cell, extracted by Magic
 .subckt cell VDD VSS A B
@@ -38,17 +38,6 @@ def test_small_couplings_go_to_ground():
     assert any(line.startswith("C1 ") for line in reduced)
     for net in ("A", "B"):
         assert total(reduced, net) == pytest.approx(total(lines, net))
-
-
-def test_fingers_merge_with_their_areas():
-    reduced, note = merge_fingers(NETLIST.splitlines(keepends=True))
-    devices = [line.split() for line in reduced if line.startswith("X")]
-    assert note == "3 devices merged into 2"
-    merged = dict(word.split("=") for word in devices[0][6:])
-    assert float(merged["w"]) == pytest.approx(5.0)
-    assert float(merged["ad"]) == pytest.approx(0.1 + 0.4)
-    assert float(merged["as"]) == pytest.approx(0.2 + 0.3)
-    assert devices[1][0] == "X2"
 
 
 def test_no_reduction_named_fails(tmp_path):
