@@ -25,10 +25,12 @@ code k covers inputs from k to k + 1 LSB.
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of commit 9539d32
-on 2026-12-24 (1745 s, 29 min 5 s, on 8 cores), at the five locked corners. The ROM and the
-output latches are simulated from their extracted layout (capacitance only) in every bench,
-and the comparators, ladder and front end from their schematics with estimated wire loads.
+Every figure below comes from one whole `bash .ci/run` on a clean clone of commit 25cf5b2
+on 2026-12-24 (1837 s, 30 min 37 s, on 8 cores), at the five locked corners. The ROM, the
+output latches and the ladder are simulated from their extracted layout (capacitance only,
+the ROM's and latches' couplings under 1 fF moved to ground) in every bench of the channel,
+and the comparators and front end from their schematics with estimated wire loads. The
+drawn comparator's own rows use its extraction.
 The sndr row comes from the channel model, built by its bench from block runs of the same
 corner and mismatch sample, and the model agreement compares that model with the ramp
 bench's own transistor ramp. Both ramps are read on the ramp's 1/8 LSB steps, so the
@@ -38,17 +40,17 @@ agreement resolves 1/8 LSB. The datasheet (doc/datasheet.md) gives the figures i
 |---|---|---|---|
 | ramp_codes: distinct codes of the -5 % to +105 % ramp (142 steps) | at least 16 | 16 | 16 |
 | ramp_monotonic: steps where the code falls | 0 | 0 | 0 |
-| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (ss_hot, fs_hot, some at sf_cold) |
+| transition levels t1 to t15 (1/8 LSB steps) | | k + 0.0125 LSB | k + 0.1375 LSB (ss_hot) |
 | bubble_lines: lines selected, 16 codes and 40 bubble patterns | exactly 1 | 1 | 1 |
 | bubble_error: code against the count of ones | at most 1 LSB | 1 LSB | 1 LSB |
 | meta_error: one comparator tied, others beside its threshold | at most 1 LSB | 0 | 0 |
 | meta_lines | exactly 1 | 1 | 1 |
-| meta_held: tied comparator's split at EVAL start | at most 100 mV | 0.016 mV | 3.57 mV (fs_hot) |
+| meta_held: tied comparator's split at EVAL start, OUTA and OUTB joined by the bench | at most 100 mV | under 0.0001 mV | under 0.0001 mV |
 | phase_margin, CLK low and high | at least 55 deg | 71.2 deg | 64.4 deg (ff_cold) |
 | bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
-| offset_sigma, 30 fixed-seed samples (stretch 3 mV) | at most 5 mV | 2.25 mV | 2.52 mV (ss_hot) |
-| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 75.7 uW | tt only |
-| sndr at 450.9 kHz, three fixed-seed mismatch samples (model, comparator noise an estimate from .noise) | at least 23 dB | 24.78 dB | 24.49 dB (fs_hot, sample 1) |
+| offset_sigma, 30 fixed-seed samples (stretch 3 mV), schematic comparator | at most 5 mV | 2.67 mV | 2.95 mV (fs_hot) |
+| power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 76.4 uW | tt only |
+| sndr at 450.9 kHz, three fixed-seed mismatch samples (model, comparator noise an estimate from .noise) | at least 23 dB | 25.07 dB | 24.66 dB (fs_hot, sample 1) |
 | model_agreement on the fifteen transitions | at most 0.3 LSB | 0 | 0.125 LSB (ss_hot, sf_cold) |
 
 The project adds rows of its own, all met at every corner in the same run:
@@ -56,40 +58,48 @@ The project adds rows of its own, all met at every corner in the same run:
 | Row | Limit | tt | Worst of five corners |
 |---|---|---|---|
 | frontend_offset_sigma: OUT - VREF - 4 (INP - INN) at mid-scale, 30 samples (schematic) | at most 4.5 mV | 3.50 mV | 3.66 mV (sf_cold) |
-| frontend_gain: the front end's gain as the model takes it from its block run | 3.96 to 4.04 | 3.9997 | 4.0051 (fs_hot) |
+| frontend_gain: the front end's gain as the model takes it from its block run | 3.96 to 4.04 | 3.9997 | 4.0050 (fs_hot) |
 | model_agreement_mismatch: the agreement on two fixed-seed samples at tt | at most 0.3 LSB | 0.125 and 0.125 LSB | tt only |
 | ramp_hold, bubble_hold: the three readings of D disagree | 0 conversions | 0 | 0 |
-| ramp_kick: differential kick near threshold | at most 0.1 LSB | 0.044 LSB | 0.076 LSB (ff_cold) |
+| ramp_kick: differential kick near threshold | at most 0.1 LSB | 0.037 LSB | 0.077 LSB (ff_cold) |
 | meta_late_resolved, meta_late_lines, meta_late_error | 1 case, 1 line, at most 1 LSB | 1, 1, 0 | 1, 1, 0 |
-| meta_held_lines, meta_held_error: comparators 1, 8, 15 held at mid level | 1 line, at most 1 LSB | 1, 0 | 1, 0 |
+| meta_held_lines, meta_held_error: each comparator held at its mid level | 1 line, at most 1 LSB | 1, 0 | 1, 0 |
 | meta_t_falls, late_t_falls: T falling through mid-rail inside EVAL | 0 | 0 | 0 |
 | late_lines, late_error, late_order: four classes of late change, two push times | 1 line, at most 1 LSB, 1 | 1, 1 LSB, 1 | 1, 1 LSB, 1 |
 | review_lines, review_error: bubble 1111110x0000000, comparator 8 at 0, +-10 uV, +-100 uV | 1 line, at most 1 LSB | 1, 1 LSB | 1, 1 LSB |
 | rom_code_errors, rom_lines: drawn ROM and latches alone, 16 codes and 7 bubble patterns | 0 readings, 1 line | 0, 1 | 0, 1 |
 | latch_errors: drawn latch alone, written and held | 0 readings | 0 | 0 |
+| comparator_offset_systematic: drawn comparator without mismatch (extracted) | -0.5 to +0.5 mV | 0.127 mV | 0.166 mV (ss_hot) |
+| comparator_offset_sigma: drawn comparator, 30 samples (extracted) | at most 5 mV | 2.55 mV | tt only |
+| ladder_tap1_error to ladder_tap15_error: each tap against k/16 of the span, 3 sigma of 30 samples (extracted) | -2.5 to +2.5 mV | 1.04 mV (tap 5) | 1.06 mV (tap 5, ff_cold) |
 
 All three configurations end in SIGNOFF PASS in that run: signoff/sutel.toml (32 of 32
 rows, 2 of 2 planted faults), signoff/sutel_agreement.toml (the mismatch agreement) and
-signoff/sutel_rom.toml (DRC, LVS, extraction, its 4 rows and its 2 planted faults).
+signoff/sutel_drawn.toml (DRC, LVS and extraction of the four drawn cells, its 21 rows and
+its 3 planted faults).
 
-The run took 29 min 5 s, inside the 30-minute aim, and its sign-off's runs took 11,936 s of
-CPU, over the aim of 9,000 s that would let a 2-core machine finish CI in about 80 minutes.
-signoff/pending holds that figure as the project row ci_cpu, which no signoff check reads.
+The run took 30 min 37 s, 37 s over the 30-minute aim, and its sign-off's runs took
+12,951 s of CPU, over the aim of 9,000 s that would let a 2-core machine finish CI in about
+80 minutes. signoff/pending holds both figures as the project rows ci_wall and ci_cpu,
+which no signoff check reads.
 On eight cores `make signoff` runs the two mismatch ramps and then the drawn cells in a lane
 of two cores beside the channel's configuration, so that the longest runs start at once.
 The seven ramp runs hold over half of the CPU. The design notes give the cost of each
 bench and each change.
 
 Over 30 fixed-seed mismatch samples at every corner (`make sndr-yield` on commit 6f32ef0,
-model, sweeps/sndr_yield.md) every sample gave at least 24 dB. ss_hot has the least margin,
+before the ladder was drawn, model, sweeps/sndr_yield.md) every sample gave at least 24 dB. ss_hot has the least margin,
 24.142 to 25.736 dB (median 25.166 dB), and its lowest sample loses most to its
 comparators' offsets (`make sndr-loss`, sweeps/sndr_loss.md).
 
 The drawn cells have zero DRC errors in KLayout's deck and Magic's full rules and match
 their schematics in LVS: sutel_rom 341 devices in 42.5 x 155.2 um, sutel_latch 14 devices
-in 10.3 x 7.9 um.
+in 10.3 x 7.9 um, sutel_comparator 33 devices (47 fingers) in 22.0 x 16.7 um and
+sutel_ladder 31 devices in 79.7 x 139.1 um. The channel's area is about 0.052 mm2, half of
+it MIM capacitors (doc/datasheet.md, Area).
 
-The planted interlock fault was caught at every corner, the gain-five fault by the
+The planted interlock fault was caught at every corner, the comparator's OUTA detour by
+its systematic-offset row, the gain-five fault by the
 frontend_gain row, which reads the gain that the model takes, the gating fault by the
 drawn ROM's own bench, and the bit-line contact fault by LVS. The crossings of the
 specification's ranges (crossings/RESULTS.md, every row met, run before the bench shunt
@@ -145,8 +155,10 @@ bubble patterns and a comparator held at its mid level.
 ## Layout
 
 The ROM, its four output latches, the comparator and the ladder are drawn by scripts in
-layout/ (gdstk, plain geometry on the PDK's layers) and are simulated from their extraction
-in every bench.
+layout/ (gdstk, plain geometry on the PDK's layers). The ROM, latches and ladder are
+simulated from their extraction in every bench. The comparator is simulated from its
+extraction in the drawn cells' own benches, and the channel's benches still use its
+schematic (see Not built yet).
 
 - **ROM and latches** (layout/sutel_layout.py). The line row is drawn once and placed
   sixteen times, each stack on one diffusion strip with no inner contacts. A crossbar of
@@ -167,11 +179,10 @@ in every bench.
   the taps to the top edge, and the fifteen 1 pF MIM capacitors in a 3 x 5 array below, each
   under its part of the row.
 
-`make layout` also writes the channel's copies of the extraction in build/reduced: the
-ROM's and latches' couplings under 1 fF moved to ground (each net keeps its total) and the
-comparator's fingers merged into one device each. signoff/sutel.toml and
-signoff/sutel_agreement.toml simulate these copies, and signoff/sutel_drawn.toml Magic's own
-netlists.
+`make reduced` writes the channel's copies of the ROM's and latches' extraction in
+build/reduced, with their couplings under 1 fF moved to ground (each net keeps its total).
+signoff/sutel.toml and signoff/sutel_agreement.toml simulate these copies, and
+signoff/sutel_drawn.toml Magic's own netlists.
 
 ![Drawn ROM and latches, comparator and ladder](doc/layout.png)
 
@@ -201,7 +212,8 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the ROM, the output latch, the comparator and the ladder into build/gds, and writes their extraction and the channel's reduced copies (never committed) |
+| `make layout` | draws the ROM, the output latch, the comparator and the ladder into build/gds (never committed) |
+| `make reduced` | draws the layout, extracts the ROM and latches and writes the channel's reduced copies into build/reduced (never committed) |
 | `make layout-picture` | redraws doc/layout.png from the layout |
 | `make area` | writes the channel's area table, doc/area.md, from the report of `signoff run signoff/sutel_drawn.toml` |
 | `make sim BENCH=meta CORNER=ss_hot` | runs one bench at one corner |
@@ -214,7 +226,7 @@ Other targets:
 | `make datasheet` | redraws the datasheet's curves in doc/ from the runs of `make signoff` and `make sine-check` |
 
 `bash .ci/run` is what CI runs: the Debian and Python packages, the tests, the generated
-files, `make layout`, `signoff run` on every configuration in signoff/, and the pending
+files, `make reduced`, `signoff run` on every configuration in signoff/, and the pending
 list.
 
 ## Sign-off
@@ -289,5 +301,7 @@ on the way, and doc/design_review.rst the review of the plan.
 ## Not built yet
 
 The front end, the bias and the thirty isolation RCs are not drawn, nor is the channel's top
-level, so the wires between the blocks keep their estimated loads. Each open item stands in signoff/pending with its reason, and CI
+level, so the wires between the blocks keep their estimated loads. The channel's benches
+simulate the comparator's schematic, because with the drawn comparator's extraction the
+late bench at tt did not end (doc/design_notes.md, Layout of the comparator and the ladder). Each open item stands in signoff/pending with its reason, and CI
 prints that list.

@@ -68,12 +68,13 @@ references, and for CLK.
 
 ## Characteristics
 
-Every figure below comes from the CI run of commit 9539d32 at the five locked corners: tt;
+Every figure below comes from the CI run of commit 25cf5b2 at the five locked corners: tt;
 ss at 1.7 V and 105 C; ff at 1.9 V and -40 C; sf at 1.7 V and -40 C; fs at 1.9 V and
 105 C. Min and max are over those corners, and typical is tt. "Transistors" means the
-comparators, ladder and front end from their schematics with estimated wire loads and the
-ROM and latches from their extracted layout. "Model" means the channel model built from
-block runs of the same corner.
+comparators and front end from their schematics with estimated wire loads and the ROM,
+latches and ladder from their extracted layout. "Extracted" marks the drawn comparator and
+ladder judged on their own extraction. "Model" means the channel model built from block
+runs of the same corner.
 
 | Characteristic | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -84,24 +85,27 @@ block runs of the same corner.
 | Code reversals on that ramp | 0 | 0 | 0 | steps | ramp, transistors |
 | Transition level k against k LSB, read on 1/8 LSB steps | +0.0125 | +0.0125 | +0.1375 (ss_hot, fs_hot, some at sf_cold) | LSB | ramp, transistors |
 | DNL, read on 1/8 LSB steps | -0.125 (sf_cold) | 0 | +0.125 (sf_cold) | LSB | ramp, transistors |
-| Comparator offset sigma at the ladder node, 30 samples | 2.12 (ff_cold) | 2.25 | 2.52 (ss_hot) | mV | offset, transistors |
+| Comparator offset sigma at the ladder node, 30 samples | 2.57 (ff_cold) | 2.67 | 2.95 (fs_hot) | mV | offset, transistors |
+| Drawn comparator's offset without mismatch | 0.088 (ff_cold) | 0.127 | 0.166 (ss_hot) | mV | offset, extracted |
+| Drawn comparator's offset sigma, 30 samples | | 2.55 | | mV | offset, extracted, tt only |
+| Ladder tap error against k/16 of the span, 3 sigma of 30 samples, worst tap | | 1.04 | 1.06 (ff_cold) | mV | ladder, extracted |
 | Amplifier output offset sigma at mid-scale, 30 samples | 3.29 (fs_hot) | 3.50 | 3.66 (sf_cold) | mV | frontend_offset, schematic |
 | Amplifier output offset mean at mid-scale, 30 samples | -3.12 (fs_hot) | -1.12 | -0.60 (sf_cold) | mV | frontend_offset, schematic |
-| Comparator input noise, estimate from .noise | 0.57 (fs_hot) | 0.67 | 1.11 (sf_cold) | mV rms | ramp block runs, transistors |
-| SNDR, 450.9 kHz full-scale sine, 3 samples | 24.49 (fs_hot) | 24.78 to 25.54 | 25.61 (sf_cold) | dB | sndr, model |
+| Comparator input noise, estimate from .noise | 0.53 (fs_hot) | 0.65 | 1.31 (sf_cold) | mV rms | ramp block runs, transistors |
+| SNDR, 450.9 kHz full-scale sine, 3 samples | 24.66 (fs_hot) | 25.07 to 25.48 | 25.48 (tt) | dB | sndr, model |
 | Model against transistors, 15 transitions, read on 1/8 LSB steps | 0 | 0 | 0.125 (ss_hot, sf_cold) | LSB | ramp, model and transistors |
 | Amplifier gain | 3.999 (sf_cold) | 4.000 | 4.005 (fs_hot) | V/V | frontend_gain, transistors |
 | Amplifier response at 450 kHz against DC | -0.28 (ss_hot) | -0.10 | -0.01 (ff_cold) | dB | ramp block runs, transistors |
 | Amplifier closed-loop bandwidth | 1.32 (ss_hot) | 1.83 | 2.66 (ff_cold) | MHz | ramp block runs, transistors |
-| Amplifier slew at OUT, rising | 0.98 (sf_cold) | 1.46 | 2.19 (fs_hot) | V/us | ramp block runs, transistors |
-| Amplifier slew at OUT, falling | 1.67 (ss_hot) | 2.09 | 2.71 (ff_cold) | V/us | ramp block runs, transistors |
+| Amplifier slew at OUT, rising | 0.97 (sf_cold) | 1.45 | 2.18 (fs_hot) | V/us | ramp block runs, transistors |
+| Amplifier slew at OUT, falling | 1.67 (ss_hot) | 2.10 | 2.71 (ff_cold) | V/us | ramp block runs, transistors |
 | Loop phase margin, CLK high and low | 64.4 (ff_cold) | 71.2 | 76.9 (ss_hot) | deg | stb, schematic |
 | Bias current after a 10 us supply ramp | 0.67 (sf_cold) | 0.94 | 1.35 (fs_hot) | uA | startup, schematic |
-| Differential kick near threshold | 0.036 (ss_hot) | 0.044 | 0.076 (ff_cold) | LSB | ramp, transistors |
-| Comparator decision at 1 mV (T rising), after CLK | 0.87 (ff_cold) | 1.14 | 1.48 (ss_hot) | ns | ramp block runs, transistors |
-| EVAL start after CLK | 0.86 (ff_cold) | 1.09 | 1.42 (ss_hot) | ns | ramp block runs, transistors |
-| Sampling skew, comparator 15 against 1 | -63 (ff_cold) | -62 | -31 (sf_cold) | ps | ramp block runs, transistors |
-| Supply power at mid-scale, ladder included | | 75.7 | | uW | power, transistors, tt only |
+| Differential kick near threshold | 0.037 (ss_hot) | 0.037 | 0.077 (ff_cold) | LSB | ramp, transistors |
+| Comparator decision at 1 mV (T rising), after CLK | 0.88 (ff_cold) | 1.16 | 1.51 (ss_hot) | ns | ramp block runs, transistors |
+| EVAL start after CLK | 0.86 (ff_cold) | 1.08 | 1.41 (ss_hot) | ns | ramp block runs, transistors |
+| Sampling skew, comparator 15 against 1 | -94 (ss_hot) | -62 | -62 (tt) | ps | ramp block runs, transistors |
+| Supply power at mid-scale, ladder included | | 76.4 | | uW | power, transistors, tt only |
 
 The amplifier's slew is the steepest change over 100 ns after a full-scale step. A
 450 kHz full-scale input needs 0.57 V/us at OUT.
@@ -207,9 +211,14 @@ fs_hot (startup bench).
 
 ## Offset, SNDR and agreement with the model
 
-The comparator offset at the ladder node, untrimmed, has a sigma of 2.25 mV at tt and
-2.52 mV at ss_hot, the worst corner, over 30 fixed-seed mismatch samples (offset bench in
-the CI run of commit 9539d32, schematic). The specification allows 5 mV, and 3 mV is its stretch goal.
+The comparator offset at the ladder node, untrimmed, has a sigma of 2.67 mV at tt and
+2.95 mV at fs_hot, the worst corner, over 30 fixed-seed mismatch samples (offset bench in
+the CI run of commit 25cf5b2, schematic comparator with the ladder extracted). The drawn
+comparator gives 2.55 mV at tt on its own extraction in the same run, and an offset
+without mismatch of 0.088 to 0.166 mV, which only its layout's asymmetry sets. The
+specification allows 5 mV, and 3 mV is its stretch goal. A 30-sample sigma moves by about
+a fifth with the draws, as the ladder's netlist, drawn before the comparator in the bench,
+showed when it changed the figure at tt from 2.25 to 2.67 mV.
 
 The amplifier's output offset at mid-scale (OUT - VREF - 4 (INP - INN), 30 samples,
 frontend_offset bench of the same run, schematic) has a mean as well as a spread, and the
@@ -230,18 +239,18 @@ from a one-comparator run, all at the same corner and sample. The noise is an es
 from .noise at a static operating point, because ngspice has no periodic noise analysis.
 The model converts 4096 samples of a 450.9 kHz full-scale sine (1847 cycles). The
 specification asks for 23 dB at the worst corner, against 25.8 dB ideal. The table gives
-the sndr bench's figures in the CI run of commit 9539d32 (model).
+the sndr bench's figures in the CI run of commit 25cf5b2 (model).
 
 | Corner | Sample 1 | Sample 2 | Sample 3 |
 |---|---|---|---|
-| tt | 24.78 dB | 25.54 dB | 25.46 dB |
-| ss_hot | 24.54 dB | 25.07 dB | 25.35 dB |
-| ff_cold | 24.85 dB | 25.52 dB | 25.26 dB |
-| sf_cold | 24.68 dB | 25.39 dB | 25.61 dB |
-| fs_hot | 24.49 dB | 25.45 dB | 25.17 dB |
+| tt | 25.07 dB | 25.35 dB | 25.48 dB |
+| ss_hot | 24.87 dB | 25.26 dB | 25.42 dB |
+| ff_cold | 24.95 dB | 25.21 dB | 25.25 dB |
+| sf_cold | 25.11 dB | 25.25 dB | 25.35 dB |
+| fs_hot | 24.66 dB | 25.16 dB | 25.21 dB |
 
 Over 30 fixed-seed mismatch samples at every corner (`make sndr-yield` on commit 6f32ef0,
-model, sweeps/sndr_yield.md) every sample gave at least 24 dB:
+before the ladder was drawn, model, sweeps/sndr_yield.md) every sample gave at least 24 dB:
 
 | Corner | Range | Median | At least 25 dB | Lowest sample |
 |---|---|---|---|---|
@@ -260,9 +269,10 @@ sine, and noise 0.05 dB. Note that a sine of exactly 16 LSB gives an ideal quant
 
 The model and the transistors agree on all fifteen transition levels of the ramp. The ramp
 bench builds the model at each corner and compares its ramp with the bench's own
-transistor ramp of the whole channel (schematic, with the ROM and latches extracted). Both
-are read on the ramp's 1/8 LSB steps, so the agreement resolves 1/8 LSB (3.1 mV at the
-ladder) and cannot see a difference of thresholds much smaller than that. In the CI run of commit 9539d32 the largest
+transistor ramp of the whole channel (schematic, with the ROM, latches and ladder
+extracted). Both are read on the ramp's 1/8 LSB steps, so the agreement resolves 1/8 LSB
+(3.1 mV at the ladder) and cannot see a difference of thresholds much smaller than that. In
+the CI run of commit 25cf5b2 the largest
 difference is 0 at tt, ff_cold and fs_hot and 0.125 LSB (one step) at ss_hot and sf_cold,
 and 0.125 LSB on each of two mismatch samples at tt, against the specification's 0.3 LSB.
 
@@ -283,6 +293,29 @@ and compared them with the model of the same corner and sample at the same insta
 No code differs by more than 1. On 64 conversions one code moved by 1 changes the SNDR by
 0.6 to 0.8 dB, so the record resolves the model against the transistors to about one code,
 and every difference above is within that.
+
+## Area
+
+The drawn cells' areas are signoff's figures for their layouts in the CI run of commit
+25cf5b2 (signoff/sutel_drawn.toml). The undrawn blocks are estimated from their devices,
+and the channel's total leaves out the top-level wiring between the blocks. The MIM
+capacitors take half of it: the ladder's fifteen 1 pF taps and the thirty 1 pF isolation
+capacitors on IN and REF. `make area` (doc/area.py) writes the table to doc/area.md.
+
+| Block | Copies | Area each (um2) | Area (um2) | of it MIM (um2) | Source |
+|---|---|---|---|---|---|
+| comparator | 15 | 393 | 5,895 | 0 | drawn, 21.96 x 16.72 um |
+| ROM | 1 | 6,721 | 6,721 | 0 | drawn, 42.48 x 155.16 um |
+| output latch | 4 | 97 | 390 | 0 | drawn, 10.33 x 7.90 um |
+| ladder | 1 | 11,090 | 11,090 | 8,785 | drawn, 79.73 x 139.10 um |
+| front end (difference amplifier, OTA and bias) | 1 | 9,460 | 9,460 | 706 | estimated |
+| input and reference isolation RCs | 30 | 627 | 18,802 | 17,569 | estimated |
+| channel | | | 52,358 | 27,060 | |
+
+The undrawn transistors take the drawn comparator's ratio of cell area to device area
+(3.85), resistors their body with contact heads and spacing, and MIM plates 1 um to each
+neighbour. The ladder's MIM column is that estimate too; its fifteen top plates cover
+7,393 um2.
 
 ## Curves
 

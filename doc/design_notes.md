@@ -143,7 +143,7 @@ sampling edge (1.07 and 1.34 mV against 0.33 mV, see tool notes), a third to a h
 
 What the third attempt changed is the ROM's and latches' extraction in the channel's
 benches. Of the ROM's 2,010 extracted capacitors, 1,532 couple two signal nets with under
-1 fF each. `make layout` now writes a copy of each extraction (layout/reduce_extraction.py)
+1 fF each. `make reduced` now writes a copy of each extraction (layout/reduce_extraction.py)
 in which every such coupling becomes a capacitor of the same value from each of its two nets
 to VSS, so every net keeps its total capacitance, and signoff/sutel.toml and
 signoff/sutel_agreement.toml simulate that copy (signoff's `extracted` key, which still
@@ -153,6 +153,19 @@ On the same twenty conversions, run side by side, the copy took 78.1 s of CPU ag
 comparator's IN and REF at each sampling edge moved by at most 0.5 uV (0.9 uV between
 the two). The meta bench at tt gave the same figures (split at EVAL start 0.0106 mV
 against 0.0159 mV, held and late lines 1, errors 0).
+
+The whole `bash .ci/run` on a clean clone of commit 25cf5b2, with an empty HOME, took
+1837 s (30 min 37 s) on 8 cores and ended in SIGNOFF PASS for all three configurations,
+with the ladder drawn and the drawn-cells configuration holding the comparator and the
+ladder. The rows of signoff/sutel.toml took 1652 s and its two faults 92 s,
+signoff/sutel_agreement.toml 979 s, and signoff/sutel_drawn.toml 312 s of rows and 293 s
+of faults after it. The sign-off's runs took 12,951 s of CPU. The reduced ROM took about a
+fifth off each channel transient, but the drawn ladder's netlist, the 170 ladder and offset
+runs of the drawn-cells rows, its DRC and LVS of four cells and the comparator's layout
+fault (a layout build and five offset runs) added more than that, and the wall time missed
+the 30-minute aim by 37 s. This is the third recorded attempt. ci_cpu and ci_wall stand in
+signoff/pending with these figures, and what costs them is, in order, the seven ramp runs,
+the bubble bench and the drawn cells' runs.
 
 ## Layout of the comparator and the ladder
 
@@ -193,7 +206,10 @@ fingers are now W 2.5 (two strips, A B B A and B A A B), the latch's NMOS one fi
 and a grounded track runs between the tracks of each pair (1.50 and 1.43 fF). The sigma is
 3.13 to 3.69 mV over the five corners, inside the 5 mV limit and over the 3 mV stretch.
 Note that the same schematic gave 2.34 mV with another seed and 2.96 mV with its device
-order reversed, so a 30-sample sigma moves by about a fifth with the draws. Two W 5 fingers
+order reversed, so a 30-sample sigma moves by about a fifth with the draws. In the
+clean-clone CI of commit 25cf5b2 the drawn-cells configuration gave 2.55 mV at tt on Magic's
+netlist, and the channel's offset_sigma row 2.57 to 2.95 mV with the schematic comparator
+(the drawn ladder ahead of it in the bench changed its draws). Two W 5 fingers
 a device, one across each half, would lose less to the kit's narrow-finger spread and
 carry fewer devices; that is the next layout step.
 
@@ -207,18 +223,26 @@ the same runs and were dropped), and in the two late cases a bench switch holds 
 8's join until the nudge starts. Every meta row was met at tt and ff_cold (`signoff sim
 signoff/sutel.toml meta`, drawn comparator, split at EVAL start under 0.0001 mV).
 
-**CPU of the drawn comparators.** Magic extracts every finger, so the drawn comparator
-carries 47 devices against the schematic's 37, and twenty channel conversions took 167.8 s
-of CPU against 109.9 s with the schematic comparators (both with the ROM's reduced copy).
-`make layout` merges each device's fingers in the channel's copy of the extraction (same
-model, terminals and length; widths, areas and perimeters added), 31 devices, and the same
-conversions took 104.4 s against 90.7 s run beside it. Every code was the same and every
-comparator's input difference at the sampling edges within 23 uV. The drawn-cells
-configuration simulates Magic's own netlist, so the comparator's offset rows there see
-each finger's own mismatch draw, while the channel's offset_sigma row sees one draw a
-device. None of the estimated wire loads lay inside the comparator or the ladder (the T
-and TB rails to the ROM, the taps to the comparators, the clock tree and the input bus
-are still undrawn), so none was removed.
+**The drawn comparator in the channel's benches.** Magic extracts every finger, so the
+drawn comparator carries 47 devices against the schematic's 37, and twenty channel
+conversions took 167.8 s of CPU against 109.9 s with the schematic comparators (both with
+the ROM's reduced copy). Merging each device's fingers in the channel's copy (same model,
+terminals and length, widths and areas added; 31 devices) brought that to 104.4 s against
+90.7 s run beside it, with every code the same and every comparator's input difference at
+the sampling edges within 23 uV. With that copy in signoff/sutel.toml, the clean-clone CI
+of commit f7f10e6 met every ramp, bubble, meta, offset and sndr row at the five corners:
+kick 0.034 to 0.053 LSB, agreement 0 to 0.125 LSB, offset sigma 2.55 to 3.00 mV (2.71 mV
+at tt, 30 samples a corner), and sndr 24.17 to 25.61 dB over the fifteen samples. The late
+bench met its rows at four corners, but at tt it ran for over 12 minutes of CPU in its
+eighth case without ending (69 s for the whole bench with the schematic), and at ff_cold
+twelve of its operating points fell back to a transient one. Without `noopiter` every
+operating point converged, but the transient still crawled (two cases in 12 minutes).
+The cause was not found, so the CI was stopped, the channel's configurations keep the
+comparator's schematic, and the finger merge was taken out again. The drawn comparator is
+judged in signoff/sutel_drawn.toml alone, and signoff/pending holds the item. None of the
+estimated wire loads lay inside the comparator or the ladder (the T and TB rails to the
+ROM, the taps to the comparators, the clock tree and the input bus are still undrawn), so
+none was removed.
 
 **Block runs on the drawn netlists.** The first clean-clone CI with the drawn cells (commit
 9075760, stopped after 14 minutes) failed the model's block runs in every ramp. The
