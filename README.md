@@ -302,6 +302,7 @@ on the way, and doc/design_review.rst the review of the plan.
 
 The front end, the bias and the thirty isolation RCs are not drawn, nor is the channel's top
 level, so the wires between the blocks keep their estimated loads. The channel's benches
-simulate the comparator's schematic, because with the drawn comparator's extraction the
-late bench at tt did not end (doc/design_notes.md, Layout of the comparator and the ladder). Each open item stands in signoff/pending with its reason, and CI
+simulate the comparator's schematic. A reduced copy of the drawn comparator's extraction
+stalled the late bench, and Magic's own netlist costs about half as much again in every
+long transient (doc/design_notes.md, Layout of the comparator and the ladder). Each open item stands in signoff/pending with its reason, and CI
 prints that list.

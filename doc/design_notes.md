@@ -237,8 +237,13 @@ bench met its rows at four corners, but at tt it ran for over 12 minutes of CPU 
 eighth case without ending (69 s for the whole bench with the schematic), and at ff_cold
 twelve of its operating points fell back to a transient one. Without `noopiter` every
 operating point converged, but the transient still crawled (two cases in 12 minutes).
-The cause was not found, so the CI was stopped, the channel's configurations keep the
-comparator's schematic, and the finger merge was taken out again. The drawn comparator is
+The CI was stopped, the channel's configurations keep the comparator's schematic, and the
+finger merge was taken out again. The merged copy was the cause: with Magic's own netlist
+of the drawn comparator in a working copy of signoff/sutel.toml, `signoff sim` of the late
+bench met every late row at tt in about 61 s and at ff_cold in about 80 s, with no failed
+operating point. The merge of the dummies (drain and source on one net) or of the areas is
+the likely fault, and was not looked into further. What is left is the cost of Magic's
+netlist in the long transients, about half as much again a ramp. The drawn comparator is
 judged in signoff/sutel_drawn.toml alone, and signoff/pending holds the item. None of the
 estimated wire loads lay inside the comparator or the ladder (the T and TB rails to the
 ROM, the taps to the comparators, the clock tree and the input bus are still undrawn), so
