@@ -272,6 +272,29 @@ Ohm (0.69 %) for one unit, so tap 8 should show 0.35 mV of sigma. Over 30 sample
 showed 0.29 mV, and the worst tap's 3 sigma error over the five corners was 1.06 mV
 extracted (ff_cold) against the 2.5 mV limit.
 
+## SUTEL5 groundwork
+
+**SUTEL5: the StrongARM's offset at the preamps' output common mode.** SUTEL5's StrongARMs
+take their inputs from preamp outputs at 1.37 to 1.69 V, where the 4-bit channel drives
+them at 0.9 to 1.3 V. A working copy of the offset bench with IN, the ladder's ends and so
+REF moved together to a common mode VCM (not committed, run with `signoff sim --at` on the
+tree of commit 01af1ac, schematic comparator, drawn ladder, 30 fixed-seed samples, the same
+draws at every VCM) gave this offset sigma. The 1.1 V row at ss_hot and sf_cold is the
+offset_sigma row of the clean-clone CI of commit 25cf5b2, the same bench and draws:
+
+| VCM | tt | ss_hot | sf_cold |
+|---|---|---|---|
+| 1.1 V | 2.67 mV | 2.86 mV | 2.59 mV |
+| 1.4 V | 3.32 mV | | |
+| 1.55 V | 4.15 mV | 5.87 mV | 4.42 mV |
+| 1.7 V | 6.18 mV | | |
+
+At 1.55 V the StrongARM's own offset is 1.6 times its figure at 1.1 V at tt and over 2 times
+at ss_hot, where VDD is 1.7 V and the pair has the least headroom. Divided by a preamp gain
+of 4 it gives about 1.0 to 1.5 mV at the ladder node, against the 0.63 mV that SUTEL5's
+offset budget of 1.1 mV assumed, so SUTEL5's preamps need more gain, a lower output common
+mode, or a larger pair before the array is sized.
+
 ## Comparator and clock phases
 
 **Replica fell the wrong way after power-up.** The replica first had both gates at VDD and
