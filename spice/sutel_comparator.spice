@@ -72,8 +72,9 @@ XM18 VDD SDI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * dummy fingers at both ends of each half of the input pair's strip
 * Drawn so that the outer fingers see the same poly on either side. They are held off with
-* the gate on VSS and both ends on the drain beside them, and come last so that every other
-* device keeps its mismatch draw.
+* the gate on VSS and both ends on the drain beside them. They come last, so a lone
+* comparator's other devices keep their mismatch draws, though in the quantizer each later
+* comparator's draws still move.
 XMD1 DP VSS DP VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMD2 DP VSS DP VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMD3 DN VSS DN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -165,7 +165,9 @@ runs of the drawn-cells rows, its DRC and LVS of four cells and the comparator's
 fault (a layout build and five offset runs) added more than that, and the wall time missed
 the 30-minute aim by 37 s. This is the third recorded attempt. ci_cpu and ci_wall stand in
 signoff/pending with these figures, and what costs them is, in order, the seven ramp runs,
-the bubble bench and the drawn cells' runs.
+the bubble bench and the drawn cells' runs. At this CPU a 2-core machine needs about 110
+minutes (half the CPU, plus about 3 minutes of tests and layout), an estimate that was not
+run, inside CI's two hours with about ten minutes to spare.
 
 ## Layout of the comparator and the ladder
 
@@ -260,6 +262,13 @@ in the netlist that it simulates, one finger where the pair is drawn in fingers.
 bench at tt then gave 25.94 dB, with the drawn comparator deciding 1 mV in 1.44 ns after
 CLK against 1.14 ns for the schematic in the CI of 9539d32, slower by the wiring on OUTA,
 OUTB, DP and DN.
+
+**Layout fault's build failed.** The first clean-clone CI with the drawn cells (commit
+f7f10e6) refused the bit-line contact fault as "the fault's build failed": `make layout`
+then also ran `signoff extract`, whose LVS match stops on exactly the fault that only LVS
+may catch. The extraction and the reduced copies moved to their own target, `make reduced`,
+which CI and the interlock fault (whose patch keeps layout and netlist matched) call, and
+`make layout` only draws.
 
 **Ladder metal spacing.** The ladder's first DRC failed met4.5b in Magic (483 markers) and
 m4.5ab in KLayout (13). The tap wires passed 0.3 um from the MIM plates' fourth metal,
