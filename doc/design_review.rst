@@ -341,4 +341,9 @@ column names the bench, row or run that now covers it.
        gain-five fault reads a short gain row. CI took 1745 s on 8 cores with 11,936 s of
        CPU, so the CPU aim of 9,000 s is still open.
      - CI's wall time and CPU, printed by .ci/run and recorded in the design notes
-
+   * - 36
+     - The documents gave the middle tap's offset sigma as every comparator's, though it
+       grows with common mode.
+     - minor
+     - The datasheet and README name the tap, and say the stretch goal fails at the top tap.
+     - datasheet and README only

@@ -48,7 +48,7 @@ agreement resolves 1/8 LSB. The datasheet (doc/datasheet.md) gives the figures i
 | meta_held: tied comparator's split at EVAL start, OUTA and OUTB joined by the bench | at most 100 mV | under 0.0001 mV | under 0.0001 mV |
 | phase_margin, CLK low and high | at least 55 deg | 71.2 deg | 64.4 deg (ff_cold) |
 | bias_startup after a 10 us supply ramp | at least 0.5 uA | 0.94 uA | 0.67 uA (sf_cold) |
-| offset_sigma, 30 fixed-seed samples (stretch 3 mV), schematic comparator | at most 5 mV | 2.67 mV | 2.95 mV (fs_hot) |
+| offset_sigma, REF on the middle tap, 30 fixed-seed samples (stretch 3 mV, failing at the top tap at ss_hot), schematic comparator | at most 5 mV | 2.67 mV | 2.95 mV (fs_hot) |
 | power_tt at mid-scale, ladder included (stretch 100 uW) | at most 200 uW | 76.4 uW | tt only |
 | sndr at 450.9 kHz, three fixed-seed mismatch samples (model, comparator noise an estimate from .noise) | at least 23 dB | 25.07 dB | 24.66 dB (fs_hot, sample 1) |
 | model_agreement on the fifteen transitions | at most 0.3 LSB | 0 | 0.125 LSB (ss_hot, sf_cold) |

@@ -85,7 +85,7 @@ runs of the same corner.
 | Code reversals on that ramp | 0 | 0 | 0 | steps | ramp, transistors |
 | Transition level k against k LSB, read on 1/8 LSB steps | +0.0125 | +0.0125 | +0.1375 (ss_hot, fs_hot, some at sf_cold) | LSB | ramp, transistors |
 | DNL, read on 1/8 LSB steps | -0.125 (sf_cold) | 0 | +0.125 (sf_cold) | LSB | ramp, transistors |
-| Comparator offset sigma at the ladder node, 30 samples | 2.57 (ff_cold) | 2.67 | 2.95 (fs_hot) | mV | offset, transistors |
+| Comparator offset sigma at the middle tap (REF 1.1 V), 30 samples | 2.57 (ff_cold) | 2.67 | 2.95 (fs_hot) | mV | offset, transistors |
 | Drawn comparator's offset without mismatch | 0.088 (ff_cold) | 0.127 | 0.166 (ss_hot) | mV | offset, extracted |
 | Drawn comparator's offset sigma, 30 samples | | 2.55 | | mV | offset, extracted, tt only |
 | Ladder tap error against k/16 of the span, 3 sigma of 30 samples, worst tap | | 1.04 | 1.06 (ff_cold) | mV | ladder, extracted |
@@ -213,12 +213,14 @@ fs_hot (startup bench).
 
 The comparator offset at the ladder node, untrimmed, has a sigma of 2.67 mV at tt and
 2.95 mV at fs_hot, the worst corner, over 30 fixed-seed mismatch samples (offset bench in
-the CI run of commit 25cf5b2, schematic comparator with the ladder extracted). The drawn
-comparator gives 2.55 mV at tt on its own extraction in the same run, and an offset
-without mismatch of 0.088 to 0.166 mV, which only its layout's asymmetry sets. The
-specification allows 5 mV, and 3 mV is its stretch goal. A 30-sample sigma moves by about
-a fifth with the draws, as the ladder's netlist, drawn before the comparator in the bench,
-showed when it changed the figure at tt from 2.25 to 2.67 mV.
+the CI run of commit 25cf5b2, schematic comparator with the ladder extracted). The offset
+bench holds REF on the ladder's middle tap. The sigma grows with the comparator's common
+mode, so the comparators toward the top of the ladder have more, and at the top tap at
+ss_hot it is over the 3 mV stretch goal. The drawn comparator gives 2.55 mV at tt on its
+own extraction in the same run, and an offset without mismatch of 0.088 to 0.166 mV,
+which only its layout's asymmetry sets. The specification allows 5 mV. A 30-sample sigma
+moves by about a fifth with the draws, as the ladder's netlist, drawn before the
+comparator in the bench, showed when it changed the figure at tt from 2.25 to 2.67 mV.
 
 The amplifier's output offset at mid-scale (OUT - VREF - 4 (INP - INN), 30 samples,
 frontend_offset bench of the same run, schematic) has a mean as well as a spread, and the
