@@ -7,7 +7,8 @@ four cases (10 to 13), and a reading of the first cut's netlists and benches, wi
 short quantizer runs, added seven more (14 to 20). A reading of the built channel, with its
 netlists, benches, configurations, model and documents, added seven more (21 to 27), some of
 them checked by runs, and a reading of the mended channel with sndr runs at every corner
-added eight more (28 to 35). Each finding below was worked as a concrete failing case. The last
+added eight more (28 to 35). Later readings added 36, and 37 from a KLayout deck that
+holds the implant rules. Each finding below was worked as a concrete failing case. The last
 column names the bench, row or run that now covers it.
 
 .. list-table::
@@ -347,3 +348,11 @@ column names the bench, row or run that now covers it.
      - minor
      - The datasheet and README name the tap, and say the stretch goal fails at the top tap.
      - datasheet and README only
+   * - 37
+     - The supply rails' taps lay 0.05 um inside their implant at the rails' ends, against
+       nsd.5a and psd.5a's 0.125 um, in the comparator, the latch and the ROM. The kit's
+       KLayout deck here has no implant enclosure rule, and Magic's rules did not flag it.
+     - minor
+     - Each rail's implant runs 0.125 um past its tap on every side. The extraction is
+       unchanged.
+     - pytest case ``test_implant_enclosure`` on all four drawn cells

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sutel_layout import GAP, SD, Block, Canvas, snap  # noqa: E402
+from sutel_layout import GAP, IMPLANT, SD, Block, Canvas, snap  # noqa: E402
 
 # Both halves come from the same code, drawn in um from the centre line and mirrored onto the
 # left with the nets of the two sides exchanged (OUTA and OUTB, DP and DN, IN and REF, SD and
@@ -315,10 +315,14 @@ def crossing_pair(canvas, tracks, own_first):
 
 
 def rail(canvas, x0, x1, y, implant):
-    """Supply rail with its tap, contacts placed symmetrically about the centre line."""
+    """Supply rail with its tap, contacts placed symmetrically about the centre line.
+
+    The implant runs 0.125 um past the tap on every side, past the metal's ends too.
+    """
     canvas.box("met1", x0, y - 0.24, x1, y + 0.24)
     canvas.box("tap", x0 + 0.05, y - 0.13, x1 - 0.05, y + 0.13)
-    canvas.box(implant, x0, y - 0.255, x1, y + 0.255)
+    canvas.box(implant, x0 + 0.05 - IMPLANT, y - 0.13 - IMPLANT, x1 - 0.05 + IMPLANT,
+               y + 0.13 + IMPLANT)
     canvas.box("li", x0 + 0.05, y - 0.085, x1 - 0.05, y + 0.085)
     x = 0.25
     while x < max(abs(x0), abs(x1)) - 0.3:
@@ -394,7 +398,8 @@ def draw_comparator():
         # lay the side stages' VSS rail and strap it to the bottom rail
         half.box("met1", SIDE_X - 0.6, MID_VSS - 0.24, outer, MID_VSS + 0.24)
         half.box("tap", SIDE_X - 0.5, MID_VSS - 0.13, outer - 0.05, MID_VSS + 0.13)
-        half.box("psdm", SIDE_X - 0.55, MID_VSS - 0.255, outer, MID_VSS + 0.255)
+        half.box("psdm", SIDE_X - 0.5 - IMPLANT, MID_VSS - 0.255, outer - 0.05 + IMPLANT,
+                 MID_VSS + 0.255)
         half.box("li", SIDE_X - 0.5, MID_VSS - 0.085, outer - 0.05, MID_VSS + 0.085)
         x = SIDE_X - 0.25
         while x < outer - 0.3:

@@ -19,6 +19,7 @@ INNER = 0.21     # uncontacted diffusion between stacked gates
 GAP = 0.42       # diffusion gap between columns, holds the gate pads
 PITCH = 0.56     # track pitch in a block's middle
 RAIL = 0.24      # half width of a supply rail
+IMPLANT = 0.125  # implant past every edge of diffusion or tap, a rail's ends too (nsd.5a, psd.5a)
 
 # crossbar and array
 ROW = 8.4        # line row pitch
@@ -104,7 +105,8 @@ class Canvas:
             self.box("tap", x0 + 0.05, y - 0.13, x1 - 0.05, y + 0.13)
             if implant == "nsdm":
                 self.box("nwell", x0 - 0.2, y - 0.5, x1 + 0.2, y + 0.5)
-            self.box(implant, x0, y - 0.255, x1, y + 0.255)
+            self.box(implant, x0 + 0.05 - IMPLANT, y - 0.13 - IMPLANT, x1 - 0.05 + IMPLANT,
+                     y + 0.13 + IMPLANT)
             self.box("li", x0 + 0.05, y - 0.085, x1 - 0.05, y + 0.085)
             # contacts on a fixed 0.5 um grid, so that rails drawn twice coincide
             x = (int((x0 + 0.3) / 0.5) + 1) * 0.5

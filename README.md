@@ -92,8 +92,11 @@ before the ladder was drawn, model, sweeps/sndr_yield.md) every sample gave at l
 24.142 to 25.736 dB (median 25.166 dB), and its lowest sample loses most to its
 comparators' offsets (`make sndr-loss`, sweeps/sndr_loss.md).
 
-The drawn cells have zero DRC errors in KLayout's deck and Magic's full rules and match
-their schematics in LVS: sutel_rom 341 devices in 42.5 x 155.2 um, sutel_latch 14 devices
+The drawn cells have zero DRC errors in the kit's KLayout deck and Magic's full rules and
+match their schematics in LVS. The kit's KLayout deck here has no implant enclosure rule,
+and Magic checks its own device layers, which carry the implant, so neither holds nsd.5a
+and psd.5a (diffusion and tap 0.125 um inside nsdm or psdm). `make test` draws the cells
+and checks those two rules itself, and finds no violation. The cells: sutel_rom 341 devices in 42.5 x 155.2 um, sutel_latch 14 devices
 in 10.3 x 7.9 um, sutel_comparator 33 devices (47 fingers) in 22.0 x 16.7 um and
 sutel_ladder 31 devices in 79.7 x 139.1 um. The channel's area is about 0.052 mm2, half of
 it MIM capacitors (doc/datasheet.md, Area).
@@ -206,7 +209,7 @@ Two commands do the rest of the set-up and run the work:
 | Command | What it does |
 |---|---|
 | `make ramp` | installs the Python packages, then runs the main job: the channel ramp at tt on transistors and the model's agreement with it |
-| `make test` | installs the Python packages, then runs the pytest cases of the measurement code, the model and its block runs |
+| `make test` | installs the Python packages, then runs the pytest cases of the measurement code, the model and its block runs, and the drawn cells' implant enclosure (nsd.5a, psd.5a) |
 
 Other targets:
 

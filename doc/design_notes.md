@@ -274,6 +274,15 @@ which CI and the interlock fault (whose patch keeps layout and netlist matched) 
 m4.5ab in KLayout (13). The tap wires passed 0.3 um from the MIM plates' fourth metal,
 which is over 3 um wide and needs 0.4 um. The wires now keep 0.45 um.
 
+**Implant short of the rail taps' ends.** Every supply rail's tap stopped 0.05 um from
+its ends, and the rail's nsdm or psdm stopped at the ends of its metal, so the tap lay
+0.05 um inside its implant where nsd.5a and psd.5a ask 0.125 um: 8 places in the
+comparator, 4 in the latch and 40 in the ROM, found with a KLayout deck that holds those
+rules. The kit's deck here has no implant enclosure rule and Magic's rules did not flag it.
+Each rail's implant now runs 0.125 um past its tap on every side, and the comparator's side
+VSS rail likewise. The extracted netlists of all four cells are unchanged, byte for byte,
+and the pytest case tests/test_implant_enclosure.py checks both rules on the drawn cells.
+
 **Ladder rows at every corner.** The ladder bench never uses {vdd}, and `signoff sim`
 refused it at several corners until each row gave its reason for naming them. The kit's
 res_high_po spread is 2.06 %/sqrt(w l) on the body and 6.3 %/sqrt(w) on the head, 17.3
