@@ -94,12 +94,12 @@ comparators' offsets (`make sndr-loss`, sweeps/sndr_loss.md).
 
 The drawn cells have zero DRC errors in the kit's KLayout deck and Magic's full rules and
 match their schematics in LVS. The kit's KLayout deck here has no implant enclosure rule,
-and Magic checks its own device layers, which carry the implant, so neither holds nsd.5a
-and psd.5a (diffusion and tap 0.125 um inside nsdm or psdm). `make test` draws the cells
-and checks those two rules itself, and finds no violation. The cells: sutel_rom 341 devices in 42.5 x 155.2 um, sutel_latch 14 devices
-in 10.3 x 7.9 um, sutel_comparator 33 devices (47 fingers) in 22.0 x 16.7 um and
-sutel_ladder 31 devices in 79.7 x 139.1 um. The channel's area is about 0.052 mm2, half of
-it MIM capacitors (doc/datasheet.md, Area).
+and Magic checks its own device layers, which carry the implant, so neither holds nsd.5a and
+psd.5a (diffusion and tap 0.125 um inside nsdm or psdm). `make test` draws the cells and
+checks those two rules itself, and finds no violation. The cells: sutel_rom 341 devices in
+42.5 x 155.2 um, sutel_latch 14 devices in 10.3 x 7.9 um, sutel_comparator 33 devices (47
+fingers) in 22.0 x 16.7 um and sutel_ladder 31 devices in 79.7 x 139.1 um. The channel's
+area is about 0.052 mm2, half of it MIM capacitors (doc/datasheet.md, Area).
 
 The planted interlock fault was caught at every corner, the comparator's OUTA detour by
 its systematic-offset row, the gain-five fault by the
