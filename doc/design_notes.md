@@ -169,6 +169,16 @@ the bubble bench and the drawn cells' runs. At this CPU a 2-core machine needs a
 minutes (half the CPU, plus about 3 minutes of tests and layout), an estimate that was not
 run, inside CI's two hours with about ten minutes to spare.
 
+The whole `bash .ci/run` on a clean clone of commit 7e848ec (the rail implants widened, no
+netlist changed), with an empty HOME, took 48 min 3 s on 8 cores and ended in SIGNOFF PASS
+for all three configurations. The sign-off took 2769 s: the rows of signoff/sutel.toml
+2669 s, which set it, and its two faults 94 s, with signoff/sutel_agreement.toml (1775 s)
+and signoff/sutel_drawn.toml (432 s of rows, 305 s of faults) in the side lane. Its runs
+took 20,869 s of CPU, 61 % more than in the run of 25cf5b2, though the tree's netlists and
+benches are the same; the likely cause is a slower machine on the day, which was not
+tested. At this CPU a 2-core machine would need about 177 minutes, an estimate that was not
+run, past CI's two hours. ci_cpu and ci_wall keep the best figures above.
+
 ## Layout of the comparator and the ladder
 
 The comparator is drawn by layout/sutel_comparator_layout.py and the ladder by
@@ -276,9 +286,11 @@ which is over 3 um wide and needs 0.4 um. The wires now keep 0.45 um.
 
 **Implant short of the rail taps' ends.** Every supply rail's tap stopped 0.05 um from
 its ends, and the rail's nsdm or psdm stopped at the ends of its metal, so the tap lay
-0.05 um inside its implant where nsd.5a and psd.5a ask 0.125 um: 8 places in the
-comparator, 4 in the latch and 40 in the ROM, found with a KLayout deck that holds those
-rules. The kit's deck here has no implant enclosure rule and Magic's rules did not flag it.
+0.05 um inside its implant where nsd.5a and psd.5a ask 0.125 um. A KLayout deck that holds
+those rules found it in the comparator and the latch and in two more items, and the check
+of tests/test_implant_enclosure.py, run on the layout of commit f2b3002, counts 8 places in
+the comparator, 4 in the latch and 40 in the ROM. The kit's deck here has no implant
+enclosure rule and Magic's rules did not flag it.
 Each rail's implant now runs 0.125 um past its tap on every side, and the comparator's side
 VSS rail likewise. The extracted netlists of all four cells are unchanged, byte for byte,
 and the pytest case tests/test_implant_enclosure.py checks both rules on the drawn cells.
